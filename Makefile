@@ -9,9 +9,19 @@ export PDK_ROOT
 SCHEMATICS := $(wildcard xschem/quacol_*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlists sar layout plots stimuli test unit signoff column review clean
+.PHONY: all setup netlists sar layout plots stimuli test unit signoff column review clean
 
 all: netlists sar stimuli layout
+
+# ---------------------------------------------------------------------------
+# Python for the tests, bench scripts and plots
+# ---------------------------------------------------------------------------
+
+setup: build/venv/bin/python
+
+build/venv/bin/python:
+	/usr/bin/python3 -m venv build/venv
+	build/venv/bin/pip install -q pytest numpy matplotlib
 
 # ---------------------------------------------------------------------------
 # Netlists from the leaf schematics
@@ -58,10 +68,43 @@ build/gds/quacol_core.gds: layout/quacol_core.tcl
 	@test -s $@ || { tail -20 build/gds/quacol_core.log; exit 1; }
 
 # Layout picture of the datasheet, outside CI
-plots: doc/quacol_core_layout.png
+plots: doc/quacol_core_layout.png datasheet-plots
 
 doc/quacol_core_layout.png: build/gds/quacol_core.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
+
+# ---------------------------------------------------------------------------
+# Datasheet tables and plots, outside CI
+# ---------------------------------------------------------------------------
+# RUN_BUILD is the build folder of a sign-off run (its signoff/ folder holds
+# quacol and quacol_core) and RUN_COMMIT the commit it was made at.
+
+RUN_BUILD   ?= build
+RUN_COMMIT  ?= $(shell git rev-parse --short HEAD)
+PLOT_PYTHON ?= build/venv/bin/python
+
+DATASHEET_PLOTS := codes settling loop
+
+.PHONY: datasheet datasheet-plots
+
+datasheet: netlists
+	$(PYTHON) -m datasheet.characteristics $(RUN_BUILD) $(RUN_COMMIT)
+	$(PYTHON) sizing/ifsize.py op build/inversion $(RUN_COMMIT)
+
+datasheet-plots:
+	@for plot in $(DATASHEET_PLOTS); do \
+	    $(PLOT_PYTHON) -m datasheet.plots $$plot $(RUN_BUILD) $(RUN_COMMIT) \
+	        doc/quacol_$$plot.png || exit 1; \
+	done
+
+# ---------------------------------------------------------------------------
+# SAR control through the stock OpenROAD flow
+# ---------------------------------------------------------------------------
+
+.PHONY: flow
+
+flow:
+	NUM_CORES=2 sh flow/run.sh
 
 # ---------------------------------------------------------------------------
 # Bench stimuli

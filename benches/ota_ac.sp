@@ -202,6 +202,11 @@ foreach phase 0 1 2
     let adb = db(t / beta)
     let direct_db = db({$voltage_run}.direct)
 
+    * differential loop gain, for the datasheet plot
+    if $mode = -1
+      wrdata ota_loop_{$phase}.dat tdb tph
+    end
+
     let fc = -1
     let ph = -1e3
     let fu = -1

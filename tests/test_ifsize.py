@@ -167,3 +167,93 @@ def test_switch_conductance_at_known_point():
     assert ifsize.switch_width("nfet_01v8", "tt", resistance, 2, 0.5, FIT) == pytest.approx(5.0)
     assert ifsize.switch_inversion("nfet_01v8", "tt", resistance, 5.0, 0.5, FIT) == pytest.approx(2.0)
     assert ifsize.switch_inversion("nfet_01v8", "tt", resistance / 2, 5.0, 0.5, FIT) > 2.0
+
+
+# ---------------------------------------------------------------------------
+# Operating point and inversion table
+# ---------------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases"
+TAIL = ifsize.Device("quacol_ota", "MA", "nfet_01v8", 2.5, 0.5, 2, 2.5)
+POINT = {"id": 10e-6, "gm": 1e-4, "gds": 1e-6, "vds": 0.3, "vgs": 0.7}
+
+
+def test_biased_device_inversion_factor():
+    figures = ifsize.device_figures(TAIL, POINT, FIT)
+    assert figures["kind"] == "biased"
+    assert figures["IF"] == pytest.approx(2.0)
+    assert figures["gm_id"] == pytest.approx(1 / (2 * 1.4 * UT))
+    assert figures["vdsat"] == pytest.approx(UT * (2 * math.sqrt(2) + 4))
+
+
+def test_pfet_current_counts_by_magnitude():
+    pfet = dict(POINT, id=-20e-6, vds=-0.3)
+    figures = ifsize.device_figures(TAIL, pfet, FIT)
+    assert figures["IF"] == pytest.approx(4.0)
+    assert figures["vds"] == pytest.approx(0.3)
+
+
+def test_switch_on_and_off():
+    resistance = UT / (1e-6 * 5)
+    on = ifsize.device_figures(TAIL, dict(POINT, id=1e-12, gds=1 / resistance), FIT)
+    assert on == {"kind": "switch", "on": True, "ron": pytest.approx(resistance),
+                  "IF": pytest.approx(2.0)}
+    off = ifsize.device_figures(TAIL, dict(POINT, id=1e-12, gds=1e-10), FIT)
+    assert off == {"kind": "switch", "on": False}
+
+
+def test_size_notes_of_a_sheet():
+    devices = ifsize.schematic_devices(CASES / "ifsize_sheet.sch", "quacol_ota")
+    assert [(d.name, d.model, d.W, d.L, d.nf, d.intended) for d in devices] == [
+        ("MA", "nfet_01v8", 5.0, 0.5, 2, 2.5),
+        ("MB", "pfet_01v8", 0.84, 0.15, 1, None),
+    ]
+
+
+def test_size_notes_of_the_ota():
+    sheet = SOURCE.parent.parent / "xschem" / "quacol_ota.sch"
+    devices = {d.name: d for d in ifsize.schematic_devices(sheet, "quacol_ota")}
+    assert devices["M1A"].intended == 0.5
+    assert devices["M5B"].intended == 0.32
+
+
+def op_line(name, values):
+    return "op_device quacol_ota " + name + " " + " ".join(str(v) for v in values)
+
+
+def test_read_op_values():
+    text = "noise\n" + op_line("MA", [1e-5, 2e-4, 3e-6, 0.3, 0.7]) + "\n"
+    points = ifsize.read_op(text, [TAIL])
+    assert points[("quacol_ota", "MA")] == {"id": 1e-5, "gm": 2e-4, "gds": 3e-6, "vds": 0.3, "vgs": 0.7}
+
+
+@pytest.mark.parametrize("line", [
+    op_line("MA", [1e-5, 2e-4, 3e-6, 0.3]),
+    op_line("MA", [1e-5, "x", 3e-6, 0.3, 0.7]),
+    op_line("MA", [1e30, 2e-4, 3e-6, 0.3, 0.7]),
+    op_line("MA", ["nan", 2e-4, 3e-6, 0.3, 0.7]),
+])
+def test_garbled_op_line(line):
+    with pytest.raises(ifsize.OperatingPointError):
+        ifsize.read_op(line + "\n", [TAIL])
+
+
+def test_missing_op_output():
+    with pytest.raises(ifsize.OperatingPointError):
+        ifsize.read_op("", [TAIL])
+    with pytest.raises(ifsize.OperatingPointError):
+        ifsize.read_op(op_line("MB", [1e-5, 2e-4, 3e-6, 0.3, 0.7]), [TAIL])
+
+
+def test_inversion_table_marks_a_missing_note():
+    bare = ifsize.Device("quacol_ota", "MB", "nfet_01v8", 2.5, 0.5, 1, None)
+    points = {("quacol_ota", "MA"): POINT, ("quacol_ota", "MB"): POINT}
+    text = ifsize.inversion_rst([TAIL, bare], points, "abc1234", FIT)
+    assert "commit abc1234" in text.splitlines()[0]
+    assert "     - 2.00\n     - 2.5\n" in text
+    assert "     - 2.00\n     - \u2013\n" in text
+
+
+def test_missing_schematic(tmp_path):
+    with pytest.raises(ifsize.OperatingPointError):
+        ifsize.schematic_devices(tmp_path / "absent.sch", "quacol_ota")

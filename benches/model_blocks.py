@@ -1,0 +1,174 @@
+# ---------------------------------------------------------------------------
+# model_blocks.py   Model parameters from the block runs
+# ---------------------------------------------------------------------------
+
+import math
+import re
+import sys
+
+from benches.waves import MeasureError, crossings, read_wrdata, run_post, value_at
+
+BITS = 5
+
+# ---------------------------------------------------------------------------
+# CDAC (benches/cdac_weights.sp)
+# ---------------------------------------------------------------------------
+# Levels are read this long after a frame's SMPT falling edge, 1 ns before
+# the next DAC change. The second frame sets bits 3 to 0 one by one and
+# then clears bit 4.
+
+CDAC_COLUMNS = ["vcompare", "topcm", "vinput", "smpt"]
+CDAC_FRAMES = 3
+MSB_READ_NS = 36.5
+WALK_READ_NS = [36.5, 61.5, 86.5, 111.5, 161.5, 173.5]
+WALK_BITS = [3, 2, 1, 0, 4]
+
+
+def sample_edges(waves, vdd, count):
+    edges = crossings(waves["time"], waves["smpt"], vdd / 2, rising=False)
+    if len(edges) != count:
+        raise MeasureError(f"{len(edges)} SMPT falling edges, the testbench has {count} frames")
+    return edges
+
+
+def cdac_parameters(waves, vdd, vref):
+    """Sampled attenuation, offset and bit weights at the top plates (TOPN - TOPP), and the largest weight error."""
+    edges = sample_edges(waves, vdd, CDAC_FRAMES)
+    inputs = [value_at(waves, "vinput", edge) for edge in edges]
+    levels = [value_at(waves, "vcompare", edge + MSB_READ_NS) for edge in edges]
+    if inputs[2] - inputs[0] < 0.1:
+        raise MeasureError(f"sampled inputs {inputs[0]:.4g} and {inputs[2]:.4g} V do not rise from the first to the last frame")
+    gain = (levels[2] - levels[0]) / (inputs[2] - inputs[0])
+    if not 0.5 < gain <= 1.0:
+        raise MeasureError(f"sampled attenuation {gain:.4g}, not within 0.5 to 1")
+    offset = levels[1] - gain * inputs[1]
+
+    walk = [value_at(waves, "vcompare", edges[1] + time) for time in WALK_READ_NS]
+    weights = [0.0] * BITS
+    for step, bit in enumerate(WALK_BITS):
+        change = walk[step] - walk[step + 1]
+        weights[bit] = change if bit != 4 else -change
+    lsb = vref / 16
+    errors = [weights[bit] / (gain * lsb) - 2 ** bit for bit in range(BITS)]
+    results = {"cdac_gain": gain, "cdac_offset": offset, "top_cm": value_at(waves, "topcm", edges[1] + MSB_READ_NS)}
+    for bit in range(BITS):
+        results[f"cdac_weight{bit}"] = weights[bit]
+        results[f"weight{bit}_error_lsb"] = errors[bit]
+    results["weight_error_lsb"] = max(abs(error) for error in errors)
+    return results
+
+
+# ---------------------------------------------------------------------------
+# Comparator (benches/model/comp_offset.sp)
+# ---------------------------------------------------------------------------
+
+COMP_COLUMNS = ["vinput", "decision", "clk"]
+RAMP_START_NS = 62.5         # first clock edge of the ramp
+DECISION_NS = 10.0           # output read this long after its clock edge
+
+
+def comparator_trip(waves, vdd):
+    """Input difference at which the decisions of a rising ramp turn from 0 to 1."""
+    edges = [t for t in crossings(waves["time"], waves["clk"], vdd / 2)
+             if t > RAMP_START_NS - 1 and t + DECISION_NS <= waves["time"][-1]]
+    if len(edges) < 2:
+        raise MeasureError("too few comparator decisions")
+    levels = [value_at(waves, "vinput", t) for t in edges]
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise MeasureError("the comparator input does not rise from one decision to the next")
+    decisions = [value_at(waves, "decision", t + DECISION_NS) for t in edges]
+    if any(abs(value) < vdd / 2 for value in decisions):
+        raise MeasureError("a comparator output pair is not split by half the supply")
+    ones = [value > 0 for value in decisions]
+    turns = sum(before != after for before, after in zip(ones, ones[1:]))
+    if turns != 1 or ones[0] or not ones[-1]:
+        raise MeasureError(f"the decisions turn {turns} times on the ramp, once from 0 to 1 expected")
+    first = ones.index(True)
+    return (levels[first - 1] + levels[first]) / 2
+
+
+# ---------------------------------------------------------------------------
+# Output offset (benches/model/amp_offset.sp)
+# ---------------------------------------------------------------------------
+
+AMP_COLUMNS = ["vod", "vocm", "rst", "smpt"]
+RESET_READ_NS = 1.0          # reset level, read before RST falls
+CM_WINDOW_V = 0.05
+
+
+def amp_offsets(waves, vdd, vref):
+    """Differential output at the end of the reset and at the sample (SMPT falling) of the k = 8 frame."""
+    resets = crossings(waves["time"], waves["rst"], vdd / 2, rising=False)
+    samples = crossings(waves["time"], waves["smpt"], vdd / 2, rising=False)
+    if len(resets) != 1 or len(samples) != 1 or samples[0] < resets[0]:
+        raise MeasureError(f"{len(resets)} RST and {len(samples)} SMPT falling edges, one of each in that order expected")
+    common = value_at(waves, "vocm", samples[0])
+    if abs(common - vref) > CM_WINDOW_V:
+        raise MeasureError(f"output common mode {common:.4f} V at the sample, not within {CM_WINDOW_V} V of {vref} V")
+    return {"amp_reset_offset": value_at(waves, "vod", resets[0] - RESET_READ_NS),
+            "amp_offset": value_at(waves, "vod", samples[0])}
+
+
+# ---------------------------------------------------------------------------
+# Small-signal values (benches/model/amp_ac.sp)
+# ---------------------------------------------------------------------------
+
+ECHO = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+AC_NAMES = ["amp_vocm", "amp_vod_dc", "amp_gain_db", "amp_beta", "cf", "cu"]
+AC_RANGES = {"amp_vocm": (0.7, 0.9), "amp_vod_dc": (-0.01, 0.01), "amp_gain_db": (20.0, 200.0),
+             "amp_beta": (0.1, 1.0), "cf": (100e-15, 1e-12), "cu": (5e-15, 60e-15)}
+
+
+def echoed_values(text, names):
+    """Values of the lines 'name = number' of a log, each name exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = ECHO.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, word = match.groups()
+        if name in found:
+            raise MeasureError(f"{name} is printed twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise MeasureError(f"{name} = {word} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} = {word} is not finite")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"no value for {', '.join(missing)}")
+    return found
+
+
+def amp_small_signal(text):
+    """Cu, Cf, OTA gain and feedback factor from the log of the small-signal run, each within its plausible range."""
+    values = echoed_values(text, AC_NAMES)
+    for name, (low, high) in AC_RANGES.items():
+        if not low <= values[name] <= high:
+            raise MeasureError(f"{name} = {values[name]:.4g}, outside {low:.4g} to {high:.4g}")
+    return {name: values[name] for name in ["cu", "cf", "amp_gain_db", "amp_beta"]}
+
+
+# ---------------------------------------------------------------------------
+# CDAC testbench figures
+# ---------------------------------------------------------------------------
+
+def cdac_figures(folder, vdd, vref):
+    results = cdac_parameters(read_wrdata(folder / "cdac_weights.dat", CDAC_COLUMNS), vdd, vref)
+    figures = {"weight_error_lsb": results["weight_error_lsb"], "cdac_gain": results["cdac_gain"],
+               "cdac_offset_mv": 1e3 * results["cdac_offset"]}
+    figures.update({f"weight{bit}_error_lsb": results[f"weight{bit}_error_lsb"] for bit in range(BITS)})
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv != ["cdac"]:
+        sys.exit("usage: python3 -m benches.model_blocks cdac")
+    run_post("model_blocks", cdac_figures)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,293 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   Datasheet of the quacol column
+.. ---------------------------------------------------------------------------
+
+quacol
+======
+
+Charge-domain compute-in-memory column, 16 x 1-bit, 5-bit output at 5 MS/s,
+SKY130.
+
+1. Description
+--------------
+
+quacol is one column of a charge-domain compute-in-memory array for the neural
+accelerator of a SKY130 microcontroller. Sixteen 6T latches drawn to logic
+rules hold 1-bit weights. In every conversion the column forms the dot product
+k of the weights with sixteen 1-bit activations (0 to 16) and delivers it as a
+5-bit code at 5 MS/s. The column runs from the CPU core's 1.8 V supply, so the
+signal path is built to keep that supply out of the result.
+
+Each cell drives two 20 fF cap_mim_m3_1 unit capacitors whose top plates sit on
+the complementary bitlines BLP and BLN. The bottom plates move only between
+VREF (0.8 V) and its return VREFN. Cells 0 to 7 idle at VREFN and rise, cells 8
+to 15 idle at VREF and fall, and every cell moves exactly one of its two
+capacitors, so the common-mode charge is zero for any data and no signal
+charge is drawn from VDD. A fully differential charge amplifier with 17 unit
+capacitors of feedback on each side turns the bitline charge into
+
+::
+
+    Vod(k) = 2 Cu VREF (k - 8) / Cf
+
+which places k at p(k) = 16 + 1.875 (k - 8) LSB with 1 LSB = 50 mV. A 5-bit
+differential CDAC samples the amplifier outputs on its bottom plates, and a
+StrongARM comparator with the SAR control resolves one bit per clock cycle
+while the amplifier resets for the next frame. Supply ripple therefore reaches
+the result only through the amplifier and its switches, where it arrives as
+common mode.
+
+The amplifier's OTA, CMFB and bias form the charge-amplifier core, which is
+drawn in Magic (section 8). The other blocks are xschem schematics and
+hand-written SPICE levels, and the SAR control is SystemVerilog.
+
+2. Block diagram
+----------------
+
+The column top, ``quacol_column``, contains the array, the charge amplifier,
+the CDAC and the comparator. The SAR control drives every phase input.
+
+::
+
+              ACT[15:0]  WL[15:0] WD WE            RST CMC            SMPT SMP DP DN    CLKC
+                  |          |                       |                      |             |
+   VREF  ---+-----v----------v------+          +-----v---------+     +------v-----+  +----v-----+
+   VREFN ---+  quacol_array         |  BLP --> |  quacol_amp   |OUTP | quacol_cdac|->|quacol_   |-> CMPP
+            |  8 rise + 8 fall      |  BLN --> |  quacol_core  |OUTN | 5-bit, 2x32|->|comp      |-> CMPN
+            |  quacol_cell          |          |  (drawn) and  |---->| units      |  |StrongARM |
+            |                       |          |  2x17 Cu      |     |            |  |          |
+            +-----------------------+          +-------^-------+     +------------+  +----------+
+                                                       |                                   |
+                                                     IBIAS 10 uA         quacol_sar (logic): phases, SAR, code, valid
+
+The blocks are listed in the following table.
+
+=============  =============  =====================================================
+Block          View           Contents
+=============  =============  =====================================================
+quacol_cell    xschem         6T latch, product switches, two Cu, plate drivers
+quacol_array   SPICE          8 rise and 8 fall cells, write drivers
+quacol_ota     xschem         folded cascode, nfet_01v8_lvt input pair
+quacol_cmfb    xschem         switched-capacitor CMFB, refreshed during reset
+quacol_bias    xschem         cascode mirrors and output-branch replica
+quacol_core    SPICE, drawn   OTA, CMFB and bias
+quacol_amp     SPICE          core, 2 x 17 Cu feedback, reset switches
+quacol_cdac    xschem         5-bit differential binary CDAC, bottom-plate sampling
+quacol_comp    xschem         StrongARM comparator with NOR latch
+quacol_column  SPICE          array, amplifier, CDAC and comparator
+quacol_sar     SystemVerilog  phases, SAR register, code and valid
+=============  =============  =====================================================
+
+3. Ports
+--------
+
+The column top has the following ports. Digital inputs and outputs are 1.8 V
+CMOS.
+
+=======================  =========  =========================================================
+Port                     Direction  Function
+=======================  =========  =========================================================
+VDD, VSS                 supply     1.71 to 1.89 V, shared with the CPU core, and ground
+VREF                     input      0.8 V reference of the capacitor drive, the CDAC and the
+                                    output common mode
+VREFN                    input      reference return, low drive level of the cells and CDAC
+IBIAS                    input      10 uA bias current into the column
+ACT0 to ACT15            input      activations, stable from EVAL rising to SMPT falling
+WL0 to WL15, WD, WE      input      word lines, write data, write enable, one word at a time
+RST, EVAL                input      amplifier reset, evaluation
+SMPT, SMP                input      CDAC top-plate and bottom-plate sampling
+CMC                      input      CMFB refresh clock
+CLKC                     input      comparator clock
+DP4 to DP0, DN4 to DN0   input      CDAC bottom-plate controls of each half, DN = NOT DP
+CMPP, CMPN               output     comparator decision, CMPP high when the sample exceeds
+                                    the trial level
+=======================  =========  =========================================================
+
+The SAR control, ``quacol_sar``, has the following ports. Its outputs drive
+the phase inputs of the same names through kit buffers (sky130_fd_sc_hd__buf_2
+and buf_4).
+
+==================================  =========  =============================================
+Port                                Direction  Function
+==================================  =========  =============================================
+clk                                 input      40 MHz clock, both edges used
+rst_n                               input      reset, active low
+cmp_p, cmp_n                        input      comparator decision (CMPP, CMPN)
+rst, eval, smpt, smp, cmc, clkc     output     phases of the column
+dp[4:0], dn[4:0]                    output     CDAC controls
+code[4:0]                           output     result of the previous frame
+valid                               output     code is valid
+==================================  =========  =============================================
+
+4. Timing
+---------
+
+A conversion frame is eight cycles of the 40 MHz clock (200 ns). Both clock
+edges are used, so every phase boundary is 12.5 ns from the next. The
+following table gives the phases from the rising clock edge that starts the
+frame.
+
+===========  ==========================  ===================  =====================================
+Signal       High from                   High until           Note
+===========  ==========================  ===================  =====================================
+EVAL         0                           87.5 ns              evaluation
+SMPT         12.5 ns                     75 ns                the sample is taken as SMPT falls
+SMP          12.5 ns                     87.5 ns              CDAC bottom plates on the outputs
+RST          87.5 ns                     187.5 ns             amplifier reset
+CMC          100, 125, 150, 175 ns       12.5 ns later each   CMFB refresh, CMC = clk AND RST
+DP, DN       87.5 ns, then 112.5,                             MSB trial, then bit updates
+             137.5, 162.5, 187.5 ns
+CLKC         100, 125, 150, 175, 200 ns  12.5 ns later each   bits 4 to 0
+code, valid  212.5 ns                                         one frame of latency
+===========  ==========================  ===================  =====================================
+
+ACT may change between 100 and 187.5 ns. The fifth comparison falls in the
+first cycle of the next frame, so the CDAC rejoins the amplifier at 12.5 ns
+and its load is part of the settling testbench. The amplifier must settle
+within 60 ns, 15 ns before the sample.
+
+5. Operation
+------------
+
+During reset an lvt transmission gate across each feedback capacitor puts the
+amplifier in unity gain, and the CMFB, refreshed by CMC, brings the inputs and
+outputs to VREF. When EVAL rises the activated cells move their capacitors,
+the differential charge is transferred onto the feedback capacitors, and the
+CDAC tracks the outputs with its top plates held at VREF. SMPT falls first to
+take the sample, then SMP releases the bottom plates, and the five bit trials
+follow while the amplifier resets again.
+
+A word is written while its word line is high with WE asserted. The latches
+are read only through the product of their weight with an activation, so a
+written pattern is checked through the codes.
+
+While rst_n is low, RST is high, CMC follows the clock, EVAL, SMPT, SMP and
+CLKC are low and valid is low. After release the logic starts with a whole
+reset phase, and valid rises for the fifth frame, once the CMFB has been
+refreshed for four frames. A comparator tie is taken as 0, so no unknown
+reaches the code.
+
+6. Electrical characteristics
+-----------------------------
+
+6.1 Conditions
+~~~~~~~~~~~~~~
+
+Every row holds at each of the following corners unless the table names fewer.
+VREF is 0.8 V and IBIAS is 10 uA throughout. The resistor and capacitor
+corners are set high at ss and low at ff, and left at their default elsewhere.
+
+======  =======  ========  ===========  ======================
+Corner  Process  VDD (V)   Temperature  Resistors, capacitors
+======  =======  ========  ===========  ======================
+tt      tt       1.80      27 C         default
+ss      ss       1.71      -40 C        high
+ff      ff       1.89      85 C         low
+sf      sf       1.71      -40 C        default
+fs      fs       1.71      85 C         default
+======  =======  ========  ===========  ======================
+
+6.2 Characteristics
+~~~~~~~~~~~~~~~~~~~
+
+Each row below gives the limit, the worst figure over the corners with its
+corner, the figure at tt, the range over the corners and the source. Rows
+marked "own row" are the project's additions to the specification, and
+stretch rows gate nothing. In every testbench that holds the charge-amplifier
+core, the core is simulated from its extracted layout (capacitance only) and
+the other blocks from their schematics with junction areas and estimated wire
+loads, so the source reads "extracted core". The sign-off command marks these
+rows "met on the schematic", because it names a row so whenever any block of
+its testbench is a schematic. The converter testbench holds no core and
+comes from schematics alone. The noise row is an estimate from .noise,
+because ngspice has no periodic noise analysis. The offset row is the sigma
+of 40 mismatch seeds at ss and ff.
+
+.. include:: characteristics.rst
+
+7. Typical characteristics
+--------------------------
+
+Each plot names in its title the run that made it.
+
+The 17 codes of the column testbench at the five corners are shown against
+p(k) in the following figure, with the error code + 0.5 - p(k) below and the
+1 LSB limit dashed.
+
+.. figure:: quacol_codes.png
+   :width: 90 %
+
+   Codes against p(k), column testbench
+
+The settling testbench steps the amplifier from a k = 0 frame to a k = 16
+frame, with the CDAC of the k = 0 conversion rejoining it at 12.5 ns. The
+following figure shows the differential output from EVAL rising to the
+sample, with the error in percent of the step and the 0.5 % band below.
+
+.. figure:: quacol_settling.png
+   :width: 90 %
+
+   Settling of the charge amplifier, settling testbench
+
+The differential loop gain of the charge amplifier at tt is shown in the
+following figure for evaluation, reset and reset with the CMFB refresh
+closed. The loop is opened between the drawn core's outputs and the feedback
+network by Tian's method, and the legend gives each crossover and phase
+margin.
+
+.. figure:: quacol_loop.png
+   :width: 90 %
+
+   Loop gain and phase, ota_ac testbench
+
+8. Drawn core
+-------------
+
+The charge-amplifier core, ``quacol_core``, holds the OTA, the CMFB and the
+bias. It is drawn by one Magic script from the kit's device generators, with
+the bias on the left, the OTA in the middle and the CMFB on the right, and a
+metal3 channel above them that joins their pins. The input pair is
+common-centroid (ABBA ABBA ABBA with a shorted dummy at each end), the mirror
+and cascode pairs are interdigitated, and the sense and sampling capacitors of
+the CMFB form one mirror-symmetric array. The core covers 112.9 x 50.0 um
+(5645 um2), read from the bounding box of its GDS.
+
+The feedback capacitors and reset switches stay outside the core in
+``quacol_amp``, so that the loop testbenches can open the differential loop
+at the core's outputs. The core passes DRC (the kit's KLayout deck and Magic's
+full rules), LVS against its SPICE level and the three leaf netlists, and a
+capacitance-only extraction in its own sign-off configuration.
+
+.. figure:: quacol_core_layout.png
+   :width: 90 %
+
+   Layout of quacol_core
+
+The core has the following ports, each labelled on metal in its top cell.
+
+==========  ==============================================
+Port        Function
+==========  ==============================================
+VDD, VSS    supply and ground
+VREF        reference of the replica bias and the CMFB
+IBIAS       10 uA bias current, also the gate of the tail
+INP, INN    OTA inputs, the bitlines BLP and BLN
+OUTP, OUTN  OTA outputs, sensed by the CMFB
+CMC         CMFB refresh clock
+VCMC        CMFB output
+VCMG        common-mode gate of the OTA, joined to VCMC in quacol_amp
+VBN         CMFB reference from the bias replica
+==========  ==============================================
+
+9. Device operating points
+--------------------------
+
+Every device was sized by the inversion-factor method, from n and Ispec that
+the sizing script fits to ngspice sweeps of the four device types at each
+corner. The tables below are written by that script from ngspice runs of the
+OTA, CMFB, bias and comparator schematics at tt, with the junction areas of
+the schematics. For switches, the IF in the size notes is that of the
+saturated device at full gate drive, while the figure from Ron is taken at
+VDS = 0, so the two are different quantities and need not agree.
+
+.. include:: inversion.rst
