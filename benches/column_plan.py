@@ -11,7 +11,8 @@ from pathlib import Path
 CLOCK_NS = 25.0
 FRAME_NS = 200.0
 RELEASE_NS = 500.0           # rst_n rises on a falling clock edge
-FIRST_EVAL_NS = 662.5        # first EVAL rising edge after release
+FIRST_FRAME_NS = 662.5       # first frame after release, on a rising clock edge
+EVAL_DELAY_NS = 12.5         # EVAL rises half a cycle into its frame
 WARMUP_FRAMES = 4            # frames whose code must not be flagged valid
 CODE_SAMPLE_NS = 300.0       # code of a frame, read after its EVAL rising edge
 STOP_NS = 6800.0             # transient stop time of benches/column.sp
@@ -67,8 +68,12 @@ def frames():
     return plan
 
 
+def frame_time(index):
+    return FIRST_FRAME_NS + FRAME_NS * index
+
+
 def eval_time(index):
-    return FIRST_EVAL_NS + FRAME_NS * index
+    return frame_time(index) + EVAL_DELAY_NS
 
 
 def events():
@@ -85,7 +90,7 @@ def events():
     out.append((460.0, {"WE": 0}))
     out.append((RELEASE_NS, {"RSTN": 1}))
 
-    # activations change 140 ns into the frame before their own
+    # activations change 152.5 ns into the frame before their own
     plan = frames()
     for index, frame in enumerate(plan):
         change = eval_time(index) - 60.0

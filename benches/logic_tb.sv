@@ -110,8 +110,9 @@ module logic_tb;
     // -----------------------------------------------------------------------
     // A segment runs from a release of rst_n to the next assertion. The
     // synchroniser releases on the second rising edge and a whole reset
-    // phase of four cycles follows, so EVAL rises on the seventh rising edge
-    // after rst_n rises. Force kinds: 0 tie low, 1 tie high, 2 x, 3 z.
+    // phase of four cycles follows, so the first frame starts on the seventh
+    // rising edge after rst_n rises and EVAL rises half a cycle later. Force
+    // kinds: 0 tie low, 1 tie high, 2 x, 3 z.
 
     task automatic set_frame(input int n, input logic [15:0] w, input logic [15:0] a,
                              input int forced, input int kind);
@@ -186,7 +187,7 @@ module logic_tb;
         n    = (half_index - first_half) / 16;
         half = (half_index - first_half) % 16;
         want_rst  = (half >= 7 && half <= 14);
-        want_eval = (half <= 6);
+        want_eval = (half >= 1 && half <= 6);
         want_smpt = (half >= 1 && half <= 5);
         want_smp  = (half >= 1 && half <= 6);
         want_cmc  = clock_high & want_rst;

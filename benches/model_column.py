@@ -9,10 +9,10 @@ from benches.waves import MeasureError, crossings, value_at
 ORDER = (0, 16, 8, 1, 15, 2, 14, 3, 13, 4, 12, 5, 11, 6, 10, 7, 9)
 
 # Timing of benches/model/column.sp
-FIRST_EVAL_NS = 262.5
+FIRST_EVAL_NS = 275.0
 FRAME_NS = 200.0
 ACT_LEAD_NS = 60.0           # activations change this long before their EVAL
-CODE_READ_NS = 220.0         # code of a frame, published 212.5 ns after its EVAL
+CODE_READ_NS = 220.0         # code of a frame, published 200 ns after its EVAL
 EDGE_TOLERANCE_NS = 2.0
 
 COLUMNS = ["code4", "code3", "code2", "code1", "code0", "eval", "smpt", "vod"]

@@ -64,7 +64,9 @@ rreturn vrefn_source vrefn {rsource}
 vclock clk_source 0 pulse(0 {vdd} {tclk0-0.1n} 200p 200p {tclk/2-200p} {tclk})
 rclock clk_source clk {rsource}
 
-* phases of one frame from tframe, RST launched on falling clock edges
+* Phases of one frame from tframe, RST launched on falling clock edges.
+* EVAL rises at tframe here, 12.5 ns ahead of the SAR control, so the
+* amplifier has 12.5 ns longer to settle before SMPT falls than in the column.
 vrst rst_source 0 pwl(0 {vdd} {trst-0.1n} {vdd} {trst+0.1n} 0
 + {tframe+87.4n} 0 {tframe+87.6n} {vdd})
 rrst rst_source rstin {rsource}

@@ -3,8 +3,8 @@ quacol settling testbench
 * settling.sp   Charge amplifier settling from a k = 0 to a k = 16 frame
 * ---------------------------------------------------------------------------
 * The weights start at 1 from .ic lines, and the logic leaves reset at
-* 100 ns, so the first EVAL rises at 262.5 ns with k = 0. Every activation
-* is high for the k = 16 frame at 462.5 ns, whose CDAC still holds the code
+* 100 ns, so the first EVAL rises at 275 ns with k = 0. Every activation
+* is high for the k = 16 frame at 475 ns, whose CDAC still holds the code
 * of the k = 0 conversion when it rejoins the amplifier.
 
 * ---------------------------------------------------------------------------

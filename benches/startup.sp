@@ -22,7 +22,7 @@ quacol start-up testbench
 * supply ramp from 0 V, 100 to 600 ns (benches/startup_post.py, RAMP_END_NS)
 vsupply vdd 0 pwl(0 0 100n 0 600n {vdd})
 
-* reset held until 1.5 us, first EVAL at 1662.5 ns
+* reset held until 1.5 us, first EVAL at 1675 ns
 vrstn rstn_source 0 pwl(0 0 1500n 0 1500.2n {vdd})
 rrstn rstn_source rstn {rsource}
 

@@ -130,7 +130,7 @@ frame.
 ===========  ==========================  ===================  =====================================
 Signal       High from                   High until           Note
 ===========  ==========================  ===================  =====================================
-EVAL         0                           87.5 ns              evaluation
+EVAL         12.5 ns                     87.5 ns              evaluation
 SMPT         12.5 ns                     75 ns                the sample is taken as SMPT falls
 SMP          12.5 ns                     87.5 ns              CDAC bottom plates on the outputs
 RST          87.5 ns                     187.5 ns             amplifier reset
@@ -143,8 +143,11 @@ code, valid  212.5 ns                                         one frame of laten
 
 ACT may change between 100 and 187.5 ns. The fifth comparison falls in the
 first cycle of the next frame, so the CDAC rejoins the amplifier at 12.5 ns
-and its load is part of the settling testbench. The amplifier must settle
-within 60 ns, 15 ns before the sample.
+and its load is part of the settling testbench. EVAL rises on the same
+falling edge, after the comparator has latched its last decision, because
+the cells' plate steps disturb VREF and VREFN through their source
+impedance. The amplifier must settle within 60 ns of EVAL, 2.5 ns before the
+sample.
 
 5. Operation
 ------------

@@ -268,3 +268,57 @@ kept with its cause and the fix, so that the same mistake is not made twice.
    its differential input with the loop opened, which gives 69.4 dB in both
    phases, 69.5 dB on the schematic. The 1.6 dB between evaluation and reset
    of failure 3.3 was the same effect, through the input pair's Cgd.
+
+7. Model, logic and flow
+------------------------
+
+7.1 LSB decision disturbed by the next evaluation
+   The model's codes at k = 0 and 16 were 0 and 31, the transistors' 1 and
+   30, although the two sampled outputs agreed within 0.03 mV. EVAL rose on
+   the rising edge that also clocks the fifth comparison. The cells' plate
+   steps pulled VREF down 19 mV and VREFN up 85 mV through their 50 ohm
+   sources for about 1 ns, and the CDAC's top-plate difference swung from
+   +1.0 to +53 mV and then to -6.4 mV while the comparator resolved, so a
+   sample 1.3 mV above the top decision level read 0. EVAL now rises half
+   a cycle into the frame (12.5 ns), after the decision has been latched.
+
+7.2 Dot product miscounted in Icarus
+   Icarus 13 returned wrong counts for ``$countones`` of an expression such
+   as ``weight & act`` (10 for 16'h0003, 21 for 16 ones). The model and the
+   logic testbench count the products in a loop.
+
+7.3 Parameter file read into the wrong variable
+   A ``case`` on a string in Icarus assigned every value of the parameter
+   file to ``vref``, and vvp printed "%cmp/u operand width mismatch" but
+   exited 0. The model compares names one by one, and the model testbench
+   fails on any error or warning line in vvp's output.
+
+7.4 Cf read 0.13 % low
+   Cf taken from the feedback network alone (337.4 fF) put the model's
+   Vod(16) 1 mV above the transistors. Coupling between the inputs and
+   outputs inside the drawn core adds to Cf, as in failure 6.10. Cf is now
+   measured on a second amplifier with its ports held (337.8 fF), and the
+   model's Vod agrees within 0.03 mV at tt.
+
+7.5 No gating check on CMC and CLKC
+   OpenSTA infers a clock-gating check only where the gated clock reaches a
+   register pin, and CMC and CLKC leave the block through ports alone. The
+   constraints set a data check on each AND gate instead. Data checks are
+   zero-cycle by default, so multicycles of 1 (setup) and -1 (hold) pair
+   each enable with the next rising edge and with its own falling edge.
+
+7.6 Generated clocks hid the output checks
+   Generated clocks declared on the CMC and CLKC ports removed every data
+   path to those ports from the timing report. They were dropped in favour
+   of the gate checks of 7.5.
+
+7.7 CMC output 0.28 ns late at the slow corner
+   A 2.5 ns output budget was missed by the dfstp clock-to-Q (1.15 ns) and
+   the clock tree (0.94 ns). The budget is 5 ns, which leaves 7.5 ns
+   between phases at the column, and the comparator's input delay was
+   moved to match.
+
+7.8 Synthesis without a clock period
+   The flow reads the period from the constraints with sed, from ``set
+   clk_period`` or ``-period`` followed by a number, so ``-period $period``
+   left ABC without one. The constraints name the variable ``clk_period``.

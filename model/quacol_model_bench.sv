@@ -7,7 +7,7 @@
 module quacol_model_bench;
 
     localparam real RELEASE_NS     = 100.0;
-    localparam real FIRST_EVAL_NS  = 262.5;
+    localparam real FIRST_EVAL_NS  = 275.0;
     localparam real FRAME_NS       = 200.0;
     localparam real ACT_LEAD_NS    = 60.0;
     localparam real SAMPLE_READ_NS = 80.0;

@@ -72,6 +72,9 @@ module quacol_sar #(
     // -----------------------------------------------------------------------
     // Phase registers, falling edge
     // -----------------------------------------------------------------------
+    // EVAL rises half a cycle into the frame, after the LSB decision of the
+    // previous frame. On the rising edge it would move every cell's plates,
+    // and the references with them, while the comparator resolves.
 
     logic rst_fall;
     logic eval_fall;
@@ -86,7 +89,7 @@ module quacol_sar #(
             clkc_enable <= 1'b0;
         end else begin
             rst_fall    <= (cycle >= 3'd3) & (cycle <= 3'd6);
-            eval_fall   <= (cycle == 3'd7) | (cycle <= 3'd2);
+            eval_fall   <= cycle <= 3'd2;
             smp_fall    <= active & (cycle <= 3'd2);
             clkc_enable <= active & (cycle >= 3'd3);
         end

@@ -142,7 +142,10 @@ module sar_tb;
     // -----------------------------------------------------------------------
     // Frame reference
     // -----------------------------------------------------------------------
-    // Every edge is timed from the first EVAL rise after the last release.
+    // Every edge is timed from the start of the first frame after the last
+    // release, half a cycle ahead of its EVAL rise.
+
+    localparam longint EVAL_DELAY_PS = 12500;
 
     longint first_ps = -1;
     integer frames   = 0;
@@ -150,7 +153,7 @@ module sar_tb;
     always @(negedge rst_n) first_ps = -1;
 
     always @(posedge eval) begin
-        if (first_ps < 0) first_ps = now_ps();
+        if (first_ps < 0) first_ps = now_ps() - EVAL_DELAY_PS;
         frames = frames + 1;
     end
 
@@ -166,7 +169,7 @@ module sar_tb;
 
     function automatic bit allowed(input edge_kind kind, input longint offset);
         case (kind)
-            EVAL_RISE:   allowed = (offset == 0);
+            EVAL_RISE:   allowed = (offset == 12500);
             EVAL_FALL:   allowed = (offset == 87500);
             SMPT_RISE:   allowed = (offset == 12500);
             SMPT_FALL:   allowed = (offset == 75000);

@@ -53,8 +53,8 @@ def test_deck_matches_plan():
     assert stop == plan.STOP_NS >= plan.last_sample_ns()
     first = [i for i, f in enumerate(plan.frames()) if f.kind == "transfer"][0]
     start, end = (float(x) for x in re.search(r"from=([\d.]+)n to=([\d.]+)n", text).groups())
-    assert start == plan.eval_time(first)
-    assert end == plan.eval_time(len(plan.frames()) - 1) + plan.FRAME_NS
+    assert start == plan.frame_time(first)
+    assert end == plan.frame_time(len(plan.frames()) - 1) + plan.FRAME_NS
     span = float(re.search(r"\) / ([\d.]+)n$", text, re.M)[1])
     assert span == end - start
 

@@ -19,10 +19,10 @@ def ideal_code(k):
 
 
 def synthetic(code_of_frame, valid_of_frame=None, shift_ns=0.0):
-    """Waves as wrdata would give them, with each frame's code held from 212.5 ns on."""
+    """Waves as wrdata would give them, with each frame's code held from 200 ns after its EVAL on."""
     frames = plan.frames()
     valid_of_frame = valid_of_frame or (lambda index, frame: frame.kind != "warmup")
-    times = [i * STEP_NS for i in range(int(plan.STOP_NS / STEP_NS) + 1)]
+    times = [(i + 0.5) * STEP_NS for i in range(int(plan.STOP_NS / STEP_NS))]
     waves = {name: [0.0] * len(times) for name in post.COLUMNS}
     waves["time"] = times
     for index, frame in enumerate(frames):
@@ -30,9 +30,9 @@ def synthetic(code_of_frame, valid_of_frame=None, shift_ns=0.0):
         code = code_of_frame(index, frame)
         valid = valid_of_frame(index, frame)
         for i, t in enumerate(times):
-            if start <= t < start + 87.5:
+            if start <= t < start + 75.0:
                 waves["eval"][i] = VDD
-            if start + 212.5 <= t < start + 412.5:
+            if start + 200.0 <= t < start + 400.0:
                 for bit, name in enumerate(post.COLUMNS[:5]):
                     waves[name][i] = VDD * (code >> (4 - bit) & 1)
                 waves["valid"][i] = VDD * valid

@@ -53,7 +53,9 @@ rhigh high_source high {rsource}
 vlow low_source 0 0
 rlow low_source low {rsource}
 
-* phases of one frame from tframe, RST launched on falling clock edges
+* Phases of one frame from tframe, RST launched on falling clock edges.
+* EVAL rises at tframe here, 12.5 ns ahead of the SAR control, so the
+* amplifier has 12.5 ns longer to settle before SMPT falls than in the column.
 vrst rst_source 0 pwl(0 {vdd} {tframe-12.6n} {vdd} {tframe-12.4n} 0)
 rrst rst_source rst {rsource}
 veval eval_source 0 pwl(0 0 {tframe-0.1n} 0 {tframe+0.1n} {vdd})

@@ -3,7 +3,7 @@ quacol model column testbench
 * column.sp   Whole column on the frames of the model comparison
 * ---------------------------------------------------------------------------
 * The weights start at 1 from .ic lines and the logic leaves reset at
-* 100 ns, so the first EVAL rises at 262.5 ns. benches/model.py writes the
+* 100 ns, so the first EVAL rises at 275 ns. benches/model.py writes the
 * activations of each frame into model_column.vec and reads the codes from
 * model_column.dat.
 
@@ -84,7 +84,7 @@ xcolumn vdd 0 vref vrefn ibias
 set num_threads=1
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(eval) v(smpt)
 + v(xcolumn.outp) v(xcolumn.outn)
-tran 1n 3685n
+tran 1n 3700n
 let vod = v(xcolumn.outp) - v(xcolumn.outn)
 linearize v(code4) v(code3) v(code2) v(code1) v(code0) v(eval) v(smpt) vod
 wrdata model_column.dat v(code4) v(code3) v(code2) v(code1) v(code0) v(eval) v(smpt) vod
