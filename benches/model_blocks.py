@@ -65,6 +65,7 @@ def cdac_parameters(waves, vdd, vref):
 COMP_COLUMNS = ["vinput", "decision", "clk"]
 RAMP_START_NS = 62.5         # first clock edge of the ramp
 DECISION_NS = 10.0           # output read this long after its clock edge
+MIXED_SPAN_V = 1e-3          # widest span of mixed decisions, 0.02 LSB
 
 
 def comparator_trip(waves, vdd):
@@ -80,11 +81,20 @@ def comparator_trip(waves, vdd):
     if any(abs(value) < vdd / 2 for value in decisions):
         raise MeasureError("a comparator output pair is not split by half the supply")
     ones = [value > 0 for value in decisions]
-    turns = sum(before != after for before, after in zip(ones, ones[1:]))
-    if turns != 1 or ones[0] or not ones[-1]:
-        raise MeasureError(f"the decisions turn {turns} times on the ramp, once from 0 to 1 expected")
-    first = ones.index(True)
-    return (levels[first - 1] + levels[first]) / 2
+    if ones[0] or not ones[-1]:
+        raise MeasureError("the decisions do not turn from 0 to 1 across the ramp")
+
+    # Within a fraction of a millivolt of the trip point the latch can
+    # decide either way from one step to the next, so the trip point is
+    # placed where a clean turn with as many zeros would be.
+    first_one = ones.index(True)
+    last_zero = len(ones) - 1 - ones[::-1].index(False)
+    if last_zero > first_one and levels[last_zero] - levels[first_one] > MIXED_SPAN_V:
+        span = levels[last_zero] - levels[first_one]
+        raise MeasureError(f"the decisions are mixed over {span * 1e3:.2f} mV of the ramp, "
+                           f"more than {MIXED_SPAN_V * 1e3:.2f} mV")
+    zeros = ones.count(False)
+    return (levels[zeros - 1] + levels[zeros]) / 2
 
 
 # ---------------------------------------------------------------------------

@@ -322,3 +322,13 @@ kept with its cause and the fix, so that the same mistake is not made twice.
    The flow reads the period from the constraints with sed, from ``set
    clk_period`` or ``-period`` followed by a number, so ``-period $period``
    left ABC without one. The constraints name the variable ``clk_period``.
+
+7.9 Comparator trip point unread at fs
+   The model testbench stopped at fs because the comparator's decisions on
+   its 0.25 mV ramp steps read 0, 1, 0, 1 around zero (at -0.125 and
+   +0.125 mV), and the measurement took more than one turn as a broken
+   comparator. Within a fraction of a millivolt of its trip point the
+   latch, which carries no noise in the transient, can decide either way
+   from one step to the next. The trip point is now placed where a clean
+   turn with the same number of zeros would be, and a run whose decisions
+   stay mixed over more than 1 mV (0.02 LSB) still fails.

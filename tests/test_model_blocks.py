@@ -171,7 +171,7 @@ def test_comparator_trip_sign():
 
 
 def test_comparator_trip_outside_the_ramp_fails():
-    with pytest.raises(MeasureError, match="turn 0 times"):
+    with pytest.raises(MeasureError, match="from 0 to 1"):
         blocks.comparator_trip(comparator_waves(0.02), VDD)
 
 
@@ -182,8 +182,15 @@ def test_comparator_inverted_decisions_fail():
 
 def test_comparator_chatter_fails():
     chatter = lambda level: level > 0.002 or -0.002 < level < 0.0
-    with pytest.raises(MeasureError, match="turn 3 times"):
+    with pytest.raises(MeasureError, match="mixed over"):
         blocks.comparator_trip(comparator_waves(0.0, decide=chatter), VDD)
+
+
+@pytest.mark.parametrize("trip", [0.0031, -0.0047])
+def test_comparator_swap_at_the_trip_point(trip):
+    swapped = lambda level: (level > trip) != (abs(level - trip) < 0.00025)
+    found = blocks.comparator_trip(comparator_waves(trip, decide=swapped), VDD)
+    assert found == pytest.approx(trip, abs=0.00013)
 
 
 def test_comparator_falling_ramp_fails():
