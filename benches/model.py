@@ -27,7 +27,8 @@ PARAMETERS = ["vref", "cu", "cf", "amp_gain_db", "amp_beta", "amp_offset", "amp_
               "cdac_gain", "cdac_offset", "cdac_weight4", "cdac_weight3", "cdac_weight2",
               "cdac_weight1", "cdac_weight0", "comp_offset"]
 
-# Figures printed for each parameter: name, parameter, scale
+# Figures printed for each parameter, and the comparator's hysteresis,
+# which the model leaves out: name, value, scale
 FIGURES = [
     ("cu_ff", "cu", 1e15), ("cf_ff", "cf", 1e15), ("amp_gain_db", "amp_gain_db", 1.0),
     ("amp_beta", "amp_beta", 1.0), ("amp_offset_mv", "amp_offset", 1e3),
@@ -36,6 +37,7 @@ FIGURES = [
     ("cdac_weight3_mv", "cdac_weight3", 1e3), ("cdac_weight2_mv", "cdac_weight2", 1e3),
     ("cdac_weight1_mv", "cdac_weight1", 1e3), ("cdac_weight0_mv", "cdac_weight0", 1e3),
     ("comp_offset_mv", "comp_offset", 1e3),
+    ("comp_hysteresis_mv", "comp_hysteresis", 1e3),
 ]
 
 FRAME_LINE = re.compile(r"^frame (\d+) k (\d+) code (\d+) valid [01xz]$")
@@ -142,7 +144,7 @@ def measure():
     simulate("cdac_weights")
     values.update(blocks.cdac_parameters(read_wrdata(folder / "cdac_weights.dat", blocks.CDAC_COLUMNS), vdd, vref))
     simulate("comp_offset")
-    values["comp_offset"] = blocks.comparator_trip(read_wrdata(folder / "comp_offset.dat", blocks.COMP_COLUMNS), vdd)
+    values.update(blocks.comparator_offset(read_wrdata(folder / "comp_offset.dat", blocks.COMP_COLUMNS), vdd))
 
     # transistor column
     (folder / "model_column.vec").write_text(column.vectors())

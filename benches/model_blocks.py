@@ -68,21 +68,12 @@ DECISION_NS = 10.0           # output read this long after its clock edge
 MIXED_SPAN_V = 1e-3          # widest span of mixed decisions, 0.02 LSB
 
 
-def comparator_trip(waves, vdd):
-    """Input difference at which the decisions of a rising ramp turn from 0 to 1."""
-    edges = [t for t in crossings(waves["time"], waves["clk"], vdd / 2)
-             if t > RAMP_START_NS - 1 and t + DECISION_NS <= waves["time"][-1]]
-    if len(edges) < 2:
-        raise MeasureError("too few comparator decisions")
-    levels = [value_at(waves, "vinput", t) for t in edges]
+def turn_level(levels, ones):
+    """Input at which the decisions of a rising run of levels turn from 0 to 1."""
     if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
-        raise MeasureError("the comparator input does not rise from one decision to the next")
-    decisions = [value_at(waves, "decision", t + DECISION_NS) for t in edges]
-    if any(abs(value) < vdd / 2 for value in decisions):
-        raise MeasureError("a comparator output pair is not split by half the supply")
-    ones = [value > 0 for value in decisions]
+        raise MeasureError("the comparator input does not move steadily between decisions")
     if ones[0] or not ones[-1]:
-        raise MeasureError("the decisions do not turn from 0 to 1 across the ramp")
+        raise MeasureError("the decisions do not turn across the ramp")
 
     # Within a fraction of a millivolt of the trip point the latch can
     # decide either way from one step to the next, so the trip point is
@@ -95,6 +86,34 @@ def comparator_trip(waves, vdd):
                            f"more than {MIXED_SPAN_V * 1e3:.2f} mV")
     zeros = ones.count(False)
     return (levels[zeros - 1] + levels[zeros]) / 2
+
+
+def comparator_trips(waves, vdd):
+    """Trip points of the rising and of the falling half of the ramp."""
+    edges = [t for t in crossings(waves["time"], waves["clk"], vdd / 2)
+             if t > RAMP_START_NS - 1 and t + DECISION_NS <= waves["time"][-1]]
+    if len(edges) < 4:
+        raise MeasureError("too few comparator decisions")
+    levels = [value_at(waves, "vinput", t) for t in edges]
+    decisions = [value_at(waves, "decision", t + DECISION_NS) for t in edges]
+    if any(abs(value) < vdd / 2 for value in decisions):
+        raise MeasureError("a comparator output pair is not split by half the supply")
+    ones = [value > 0 for value in decisions]
+
+    top = max(levels)
+    first_top = levels.index(top)
+    last_top = len(levels) - 1 - levels[::-1].index(top)
+    if first_top == 0 or last_top == len(levels) - 1:
+        raise MeasureError("the comparator input does not rise and then fall")
+    rising = turn_level(levels[:first_top + 1], ones[:first_top + 1])
+    falling = turn_level(levels[last_top:][::-1], ones[last_top:][::-1])
+    return rising, falling
+
+
+def comparator_offset(waves, vdd):
+    """Offset, the mean of the two trip points, and hysteresis, the rising less the falling."""
+    rising, falling = comparator_trips(waves, vdd)
+    return {"comp_offset": (rising + falling) / 2, "comp_hysteresis": rising - falling}
 
 
 # ---------------------------------------------------------------------------

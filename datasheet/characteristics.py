@@ -19,18 +19,19 @@ OUTPUT = ROOT / "doc" / "characteristics.rst"
 # charge-amplifier core simulates its extraction and the other blocks from
 # their schematics, although signoff marks such rows "met on the schematic".
 SOURCES = {
-    "column":   "extracted core",
-    "ripple":   "extracted core",
-    "ota_ac":   "extracted core",
-    "core_ac":  "extracted core",
-    "settling": "extracted core",
-    "startup":  "extracted core",
-    "noise":    "extracted core",
-    "offset":   "extracted core",
+    "column":    "extracted core",
+    "ripple":    "extracted core",
+    "ota_ac":    "extracted core",
+    "core_ac":   "extracted core",
+    "settling":  "extracted core",
+    "startup":   "extracted core",
+    "noise":     "extracted core",
+    "offset":    "extracted core",
     "converter": "schematic",
-    "model":    "model",
-    "logic":    "RTL",
-    "flow":     "flow",
+    "cdac":      "schematic",
+    "model":     "model",
+    "logic":     "RTL",
+    "flow":      "flow",
 }
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]

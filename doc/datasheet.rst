@@ -282,8 +282,71 @@ VCMG        common-mode gate of the OTA, joined to VCMC in quacol_amp
 VBN         CMFB reference from the bias replica
 ==========  ==============================================
 
-9. Device operating points
---------------------------
+9. Real-number model and SAR control
+------------------------------------
+
+The real-number model, ``quacol_model`` in ``model/quacol_model.sv``, follows
+the column's equations and drives the SAR control of ``rtl/quacol_sar.sv``
+itself. The dot product k is the count of weights and activations that are
+both 1. The amplifier output is held at its reset offset while RST is high
+and follows
+
+::
+
+    Vod(k) = A beta / (1 + A beta) * 2 Cu VREF (k - 8) / Cf + Vos
+
+while EVAL is high. The CDAC takes Vod as SMPT falls, and the comparator
+input during a trial is
+
+::
+
+    Vcmp = a Vsample + Vcdac - (sum of w_i (DP_i + NOT DN_i) / 2 - w_4)
+
+which the comparator sets against its offset on the rising edge of CLKC. A
+comparator input of exactly zero is a tie, and the SAR control reads a tie
+as 0. With no parameter file the model is ideal (Cf = 17 Cu, A infinite,
+binary weights of 50 mV steps and no offset).
+
+The model testbench (``model``) takes the parameters below from short
+block simulations at the same corner, simulates the whole column on the 17
+values of k with the charge-amplifier core extracted, runs the model in
+Icarus on the same frames, and gives the largest code difference. The
+block runs are listed in the following table.
+
+====================  ====  ==================================================
+Parameter             Unit  Block simulation
+====================  ====  ==================================================
+cu                    F     one cell in evaluation, AC from its drive line
+cf                    F     a second quacol_amp with its ports held, AC
+amp_gain_db           dB    differential output over input at 10 Hz
+amp_beta                    current injection at the core's inputs
+amp_offset            V     Vod as SMPT falls, one frame at k = 8
+amp_reset_offset      V     Vod 1 ns before RST falls
+cdac_gain                   top-plate change over input change, +-0.5 V
+cdac_offset           V     top plates at the MSB trial with 0 V sampled
+cdac_weight4 to 0     V     top-plate step of each bit (cdac testbench)
+comp_offset           V     mean trip point of a slow ramp up and down
+====================  ====  ==================================================
+
+The logic testbench (``logic``) runs the SAR control around the ideal model
+in Icarus. It checks the code of every value of k, comparator ties and
+unknown levels at each bit, reset asserted at six phases of a frame, the
+warm-up frames and every output level in the middle of each half cycle
+against the timing of section 4, and a separate reset test counts unknown
+outputs.
+
+The SAR control is taken through the stock OpenROAD flow on
+sky130_fd_sc_hd by ``flow/run.sh`` at 40 MHz with both clock edges. Timing
+is closed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C)
+Liberty corners with a 5 % derate, and read again on the routed block with
+one corner loaded at a time. Every output must settle within 5 ns of its
+clock edge, and the comparator outputs arrive 8 ns after a rising edge at
+the latest. CMC and CLKC are the clock ANDed with a register, and each AND
+gate carries a data check that holds its enable steady while the clock is
+high.
+
+10. Device operating points
+---------------------------
 
 Every device was sized by the inversion-factor method, from n and Ispec that
 the sizing script fits to ngspice sweeps of the four device types at each

@@ -332,3 +332,13 @@ kept with its cause and the fix, so that the same mistake is not made twice.
    from one step to the next. The trip point is now placed where a clean
    turn with the same number of zeros would be, and a run whose decisions
    stay mixed over more than 1 mV (0.02 LSB) still fails.
+
+7.10 Comparator hysteresis taken for its offset
+   At ff the model read a comparator offset of +0.50 mV and gave codes 15
+   and 30 at k = 8 and 16, one below the transistors. The trip point of a
+   falling ramp at ff is -0.50 mV, so the latch, which keeps a trace of its
+   last decisions, trips late in the direction of the ramp, and a rising
+   ramp alone reads that as offset. The comparator's ramp now rises and
+   falls, the offset is the mean of the two trip points, and the
+   hysteresis (1.0 mV at ff) is printed beside it. The model at ff then
+   agrees with the transistors on all 17 codes.

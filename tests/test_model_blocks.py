@@ -138,12 +138,19 @@ def test_cdac_implausible_attenuation_fails():
 # Comparator
 # ---------------------------------------------------------------------------
 
-def comparator_waves(trip, decide=None, ramp=(-0.01, 0.01), cycles=80):
+def comparator_waves(trip, decide=None, ramp=(-0.01, 0.01), cycles=80, hysteresis=0.0):
+    """Decisions on a ramp from ramp[0] to ramp[1] and back, each at its clock edge."""
     start = blocks.RAMP_START_NS - 12.5
     slope = (ramp[1] - ramp[0]) / (cycles * 25.0)
 
     def vinput(t):
-        return ramp[0] + slope * min(max(t - start, 0.0), cycles * 25.0)
+        elapsed = min(max(t - start, 0.0), 2 * cycles * 25.0)
+        if elapsed <= cycles * 25.0:
+            return ramp[0] + slope * elapsed
+        return ramp[1] - slope * (elapsed - cycles * 25.0)
+
+    def rising(t):
+        return t - start <= cycles * 25.0
 
     def clk(t):
         return VDD if t >= 12.5 and (t - 12.5) % 25 < 12.5 else 0.0
@@ -153,56 +160,85 @@ def comparator_waves(trip, decide=None, ramp=(-0.01, 0.01), cycles=80):
         if not edges:
             return -VDD
         level = vinput(edges[-1])
-        one = decide(level) if decide else level > trip
+        if decide:
+            one = decide(level, rising(edges[-1]))
+        else:
+            one = level > trip + (hysteresis / 2 if rising(edges[-1]) else -hysteresis / 2)
         return VDD if one else -VDD
 
-    return waves_of(start + cycles * 25.0 + 25.0, {"vinput": vinput, "decision": decision, "clk": clk})
+    return waves_of(start + 2 * cycles * 25.0 + 25.0, {"vinput": vinput, "decision": decision, "clk": clk})
 
 
 @pytest.mark.parametrize("trip", [0.0031, -0.0047, 0.0])
-def test_comparator_trip_known_answer(trip):
-    found = blocks.comparator_trip(comparator_waves(trip), VDD)
-    assert found == pytest.approx(trip, abs=0.00013)
+def test_comparator_offset_known_answer(trip):
+    found = blocks.comparator_offset(comparator_waves(trip), VDD)
+    assert found["comp_offset"] == pytest.approx(trip, abs=0.00013)
+    assert found["comp_hysteresis"] == pytest.approx(0.0, abs=0.00026)
 
 
-def test_comparator_trip_sign():
-    assert blocks.comparator_trip(comparator_waves(0.004), VDD) > 0.0035
-    assert blocks.comparator_trip(comparator_waves(-0.004), VDD) < -0.0035
+def test_comparator_offset_sign():
+    assert blocks.comparator_offset(comparator_waves(0.004), VDD)["comp_offset"] > 0.0035
+    assert blocks.comparator_offset(comparator_waves(-0.004), VDD)["comp_offset"] < -0.0035
+
+
+@pytest.mark.parametrize("trip, hysteresis", [(0.0, 0.001), (0.002, 0.003)])
+def test_comparator_hysteresis_leaves_the_offset(trip, hysteresis):
+    found = blocks.comparator_offset(comparator_waves(trip, hysteresis=hysteresis), VDD)
+    assert found["comp_offset"] == pytest.approx(trip, abs=0.00013)
+    assert found["comp_hysteresis"] == pytest.approx(hysteresis, abs=0.00026)
+
+
+def test_comparator_trips_in_both_orders():
+    rising, falling = blocks.comparator_trips(comparator_waves(0.001, hysteresis=0.002), VDD)
+    assert rising == pytest.approx(0.002, abs=0.00013)
+    assert falling == pytest.approx(0.0, abs=0.00013)
+    rising, falling = blocks.comparator_trips(comparator_waves(0.001, hysteresis=-0.002), VDD)
+    assert rising == pytest.approx(0.0, abs=0.00013)
+    assert falling == pytest.approx(0.002, abs=0.00013)
 
 
 def test_comparator_trip_outside_the_ramp_fails():
-    with pytest.raises(MeasureError, match="from 0 to 1"):
-        blocks.comparator_trip(comparator_waves(0.02), VDD)
+    with pytest.raises(MeasureError, match="do not turn"):
+        blocks.comparator_offset(comparator_waves(0.02), VDD)
 
 
 def test_comparator_inverted_decisions_fail():
-    with pytest.raises(MeasureError, match="from 0 to 1"):
-        blocks.comparator_trip(comparator_waves(0.0, decide=lambda level: level < 0.001), VDD)
+    with pytest.raises(MeasureError, match="do not turn"):
+        blocks.comparator_offset(comparator_waves(0.0, decide=lambda level, up: level < 0.001), VDD)
 
 
 def test_comparator_chatter_fails():
-    chatter = lambda level: level > 0.002 or -0.002 < level < 0.0
+    chatter = lambda level, up: level > 0.002 or -0.002 < level < 0.0
     with pytest.raises(MeasureError, match="mixed over"):
-        blocks.comparator_trip(comparator_waves(0.0, decide=chatter), VDD)
+        blocks.comparator_offset(comparator_waves(0.0, decide=chatter), VDD)
 
 
 @pytest.mark.parametrize("trip", [0.0031, -0.0047])
 def test_comparator_swap_at_the_trip_point(trip):
-    swapped = lambda level: (level > trip) != (abs(level - trip) < 0.00025)
-    found = blocks.comparator_trip(comparator_waves(trip, decide=swapped), VDD)
-    assert found == pytest.approx(trip, abs=0.00013)
+    swapped = lambda level, up: (level > trip) != (abs(level - trip) < 0.00025)
+    found = blocks.comparator_offset(comparator_waves(trip, decide=swapped), VDD)
+    assert found["comp_offset"] == pytest.approx(trip, abs=0.00013)
+
+
+def test_comparator_ramp_without_a_fall_fails():
+    waves = comparator_waves(0.0)
+    cut = max(range(len(waves["vinput"])), key=lambda i: waves["vinput"][i])
+    for name in waves:
+        waves[name] = waves[name][:cut + 1]
+    with pytest.raises(MeasureError, match="rise and then fall"):
+        blocks.comparator_offset(waves, VDD)
 
 
 def test_comparator_falling_ramp_fails():
-    with pytest.raises(MeasureError, match="does not rise"):
-        blocks.comparator_trip(comparator_waves(0.0, ramp=(0.01, -0.01)), VDD)
+    with pytest.raises(MeasureError):
+        blocks.comparator_offset(comparator_waves(0.0, ramp=(0.01, -0.01)), VDD)
 
 
 def test_comparator_unresolved_output_fails():
     waves = comparator_waves(0.0)
     waves["decision"] = [value / 4 for value in waves["decision"]]
     with pytest.raises(MeasureError, match="not split"):
-        blocks.comparator_trip(waves, VDD)
+        blocks.comparator_offset(waves, VDD)
 
 
 # ---------------------------------------------------------------------------

@@ -1,12 +1,12 @@
 quacol model comparator testbench
 * ---------------------------------------------------------------------------
-* comp_offset.sp   Comparator trip point on a slow ramp
+* comp_offset.sp   Comparator trip points on a slow ramp
 * ---------------------------------------------------------------------------
-* The differential input ramps from -vramp to +vramp over 80 clock cycles,
-* 0.25 mV a decision, about the top-plate common mode of the MSB trial,
-* VREF (1 - a/2) with the attenuation a near 0.85. The ramp starts after
-* two warm-up decisions, because the first decision after the operating
-* point can fall either way.
+* The differential input ramps from -vramp to +vramp over 80 clock cycles
+* and back, 0.25 mV a decision, about the top-plate common mode of the MSB
+* trial, VREF (1 - a/2) with the attenuation a near 0.85. The ramp starts
+* after two warm-up decisions, because the first decision after the
+* operating point can fall either way.
 
 * ---------------------------------------------------------------------------
 * Options
@@ -34,8 +34,12 @@ vsupply vdd 0 {vdd}
 vclock clk_source 0 pulse(0 {vdd} {tclk0-0.1n} 200p 200p {tclk/2-200p} {tclk})
 rclock clk_source clk {rsource}
 
-* the ramp passes each clock edge half a step after its level
-vramp ramp 0 pwl(0 {-vramp} {tramp-tclk/2} {-vramp} {tramp-tclk/2+cycles*tclk} {vramp})
+* The ramp passes each clock edge half a step after its level. It falls
+* again, because the latch keeps a trace of its last decisions and trips
+* late in the direction of the ramp, so the offset is the mean of the two
+* trip points.
+vramp ramp 0 pwl(0 {-vramp} {tramp-tclk/2} {-vramp} {tramp-tclk/2+cycles*tclk} {vramp}
++ {tramp-tclk/2+2*cycles*tclk} {-vramp})
 binp inp_source 0 v={comp_cm+v(ramp)/2}
 rinp inp_source inp {rsource}
 binn inn_source 0 v={comp_cm-v(ramp)/2}
@@ -58,7 +62,7 @@ cwoutn outn 0 5f
 .control
 set num_threads=1
 save v(inp) v(inn) v(clk) v(outp) v(outn)
-tran 0.5n 2075n
+tran 0.5n 4075n
 let vinput = v(inp) - v(inn)
 let decision = v(outp) - v(outn)
 let clk_level = v(clk)

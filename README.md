@@ -85,111 +85,46 @@ The column testbench's 17 codes at tt, against p(k):
 Rows that are not met or not built stand in `signoff/pending` with their
 reasons.
 
-## 3. Use
+## 3. Set-up
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and
-d_cosim, xschem, Icarus Verilog 13, Magic, Netgen and KLayout, the sky130A kit
-under `$PDK_ROOT`, Python 3 with pytest and numpy, and `signoff`, the
-project's sign-off command. The last
-line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that fails is listed in
+d_cosim, xschem, Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD and
+Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A kit
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last
+line that `signoff run` prints is its verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that fails is listed in
 `signoff/pending`.
+
+Two commands set up the rest, the system packages and a Python environment
+in `build/venv` with pytest, numpy and matplotlib:
+
+```
+apt-get install -y make rsync python3 python3-venv python3-pip
+make setup
+```
+
+## 4. Use
 
 | Command | What it does |
 |---|---|
-| `make column` | builds the netlists, the core's GDS and the SAR image, then runs the column testbench at the typical corner and prints its 17 codes against p(k) |
 | `make test` | builds everything, runs the unit tests and then `signoff run` on `signoff/quacol_core.toml` and `signoff/quacol.toml` |
+| `make column` | runs the column testbench at the typical corner and prints its 17 codes against p(k) |
+| `make flow` | takes the SAR control through the stock OpenROAD flow into `build/flow` |
+| `make layout` | draws the core into `build/gds/quacol_core.gds` from `layout/quacol_core.tcl` |
+| `make datasheet`, `make plots` | write the datasheet's tables and plots from a sign-off run (`RUN_BUILD`, `RUN_COMMIT`) |
+| `make review` | the design review's corner checks (operating points, switch sweeps, gain at the output extremes) |
+| `make crossings` | each block's shortest testbench at the corner crossings of `review/crossings.toml` |
+| `make ripple-sweep` | moves the ripple edge in 1 ns steps across the two sampling instants |
+| `make sizing` | refits the inversion-factor table from fresh sweeps |
 
-`make layout` draws the core into `build/gds/quacol_core.gds` from
-`layout/quacol_core.tcl`, and `make plots` renders its picture. `make review`
-runs the design review's corner checks (operating points, switch sweeps, gain
-at the output extremes) outside CI, `make crossings` runs each block's
-shortest testbench at the corner crossings of `review/crossings.toml`,
-`make ripple-sweep` moves the ripple edge in 1 ns steps across the two
-sampling instants, and `make sizing` refits the inversion-factor table from
-fresh sweeps.
+Only `make test` runs in CI. The others are run by hand and leave their
+results in `build/`.
 
-## 4. Ports
+## 5. Documents
 
-The column top, `quacol_column` in `spice/quacol_column.spice`, has the
-following ports. Digital inputs and outputs are 1.8 V CMOS.
-
-| Port | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.71 to 1.89 V shared with the CPU core, ground |
-| VREF | input | 0.8 V reference for the capacitor drive, the CDAC and the output common mode |
-| VREFN | input | reference return, the low drive level of the cells and the CDAC |
-| IBIAS | input | 10 uA bias current into the column |
-| ACT0 to ACT15 | input | activations, stable from EVAL rising to SMPT falling |
-| WL0 to WL15, WD, WE | input | word lines, write data, write enable, one word at a time |
-| RST, EVAL | input | amplifier reset, evaluate |
-| SMPT, SMP | input | CDAC top-plate and bottom-plate sample |
-| CMC | input | CMFB refresh clock |
-| CLKC | input | comparator clock |
-| DP4 to DP0, DN4 to DN0 | input | CDAC bottom-plate controls of each half, DN = NOT DP |
-| CMPP, CMPN | output | comparator decision, CMPP high when the sample exceeds the trial level |
-
-The SAR control, `quacol_sar` in `rtl/quacol_sar.sv`, takes clk, rst_n, cmp_p
-and cmp_n and drives every phase input above, with code[4:0] and valid. In the
-testbenches it runs in Icarus through ngspice's d_cosim, and kit buffers
-(sky130_fd_sc_hd__buf_2 and buf_4) drive the column, so every edge that
-reaches a switch comes from transistors.
-
-## 5. Timing
-
-A conversion frame is eight cycles of the 40 MHz clock (200 ns). Both clock
-edges are used, so every phase boundary has 12.5 ns of separation. Times are
-from the rising clock edge that starts the frame.
-
-| Signal | High from | High until | Note |
-|---|---|---|---|
-| EVAL | 0 | 87.5 ns | evaluation |
-| SMPT | 12.5 ns | 75 ns | the sample is taken as SMPT falls |
-| SMP | 12.5 ns | 87.5 ns | CDAC bottom plates on the amplifier outputs |
-| RST | 87.5 ns | 187.5 ns | amplifier reset |
-| CMC | 100, 125, 150, 175 ns | 12.5 ns later each | CMFB refresh, CMC = clk AND RST |
-| DP, DN | 87.5 ns, then 112.5, 137.5, 162.5, 187.5 ns | | MSB trial, then bit updates |
-| CLKC | 100, 125, 150, 175, 200 ns | 12.5 ns later each | bits 4 to 0 |
-| code, valid | 212.5 ns | | one frame of latency |
-
-ACT may change between 100 and 187.5 ns. While rst_n is low, RST is high, CMC
-follows the clock, EVAL, SMPT, SMP and CLKC are low and valid is low. After
-release the logic starts with a whole reset phase, and valid rises for the
-fifth frame, once the CMFB has been refreshed for four frames.
-
-## 6. Drawn core
-
-The charge-amplifier core, `quacol_core`, holds the OTA, the CMFB and the
-bias. It is drawn by one Magic script, `layout/quacol_core.tcl`, from the
-kit's device generators, with the bias on the left, the OTA in the middle and
-the CMFB on the right, and a metal3 channel above them that joins their pins.
-The input pair is common-centroid (ABBA ABBA ABBA with a shorted dummy at each
-end), the mirror and cascode pairs are interdigitated, and the CMFB's sense
-and sampling capacitors form one mirror-symmetric array. The feedback
-capacitors and reset switches stay in the level above, `quacol_amp` in
-`spice/quacol_amp.spice`, so that the loop testbenches can open the
-differential loop at the core's outputs. The core covers 112.9 x 50.0 um
-(5645 um2).
-
-![Layout of quacol_core](doc/quacol_core_layout.png)
-
-The core has the following ports, all labelled on metal in its top cell.
-
-| Port | Function |
-|---|---|
-| VDD, VSS | supply and ground |
-| VREF | reference of the replica bias and the CMFB |
-| IBIAS | 10 uA bias current, also the gate of the OTA's tail |
-| INP, INN | OTA inputs, the bitlines BLP and BLN |
-| OUTP, OUTN | OTA outputs, sensed by the CMFB |
-| CMC | CMFB refresh clock |
-| VCMC | CMFB output |
-| VCMG | common-mode gate of the OTA, joined to VCMC in `quacol_amp` |
-| VBN | CMFB reference from the bias replica |
-
-`signoff/quacol_core.toml` checks the drawn core on its own: DRC in the kit's
-KLayout deck and Magic's full rules, LVS against `spice/quacol_core.spice`
-and the three leaf netlists, a capacitance-only extraction, and the OTA's DC
-gain on the extracted core with its feedback network and CDAC load. In
-`signoff/quacol.toml` every testbench that holds the core simulates that
-extraction.
+The datasheet, `doc/datasheet.rst`, gives the ports, the frame timing, the
+operation, the electrical characteristics at every corner, the drawn core,
+the real-number model and the operating point and inversion factor of every
+device. `doc/design_review.rst` holds the review findings, the corner
+crossings and the CPU time of each testbench, and `doc/failures.rst` the
+design failures met on the way, each with its cause and fix.
