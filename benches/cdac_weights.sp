@@ -18,7 +18,7 @@ quacol CDAC weights testbench
 * ---------------------------------------------------------------------------
 .param rsource=50
 .param vin=0.5
-* frames start (EVAL rising in the column) at tframe, +250 ns and +500 ns
+* frames start at tframe, +250 ns and +500 ns, SMPT and SMP 12.5 ns later
 .param tframe=50n
 
 * ---------------------------------------------------------------------------

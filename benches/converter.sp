@@ -21,14 +21,17 @@ quacol converter testbench
 * clock period and first rising edge
 .param tclk=25n
 .param tclk0=12.5n
-* reset release; frame 0 starts on the seventh rising edge after it
+* reset release; frame 0 starts on the seventh rising edge after it, and
+* its EVAL rises half a cycle later
 .param trelease=100n
 .param tframe0=262.5n
+.param teval0=275n
 * source impedance of references, clock and inputs
 .param rsource=50
 * input common mode, the amplifier's output level
 .param vcm={vref}
 .csparam tframe0={tframe0}
+.csparam teval0={teval0}
 .csparam vdd_level={vdd}
 
 * ---------------------------------------------------------------------------
@@ -107,8 +110,8 @@ tran 1n 9800n
 let half = vdd_level / 2
 let start = -1
 meas tran start when v(eval)=$&half rise=1
-if abs(start - tframe0) gt 2e-9
-  echo "frame 0 starts at $&start, not at $&tframe0"
+if abs(start - teval0) gt 2e-9
+  echo "EVAL of frame 0 rises at $&start, not at $&teval0"
   let start = -1
 end
 

@@ -11,8 +11,8 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file, time in ns first, then one column for each name."""
+def read_rows(path, width):
+    """Line numbers and rows of numbers of an ngspice wrdata file, width numbers a row."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -25,12 +25,18 @@ def read_wrdata(path, names):
             values = [float(word) for word in words]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-        # wrdata writes a time column before every vector
-        if len(values) != 2 * len(names):
-            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * len(names)}")
-        rows.append([values[0] * 1e9] + values[1::2])
+        if len(values) != width:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {width}")
+        rows.append((number, values))
     if len(rows) < 2:
         raise MeasureError(f"{path}: too few rows")
+    return rows
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, time in ns first, then one column for each name."""
+    # wrdata writes a time column before every vector
+    rows = [[values[0] * 1e9] + values[1::2] for _, values in read_rows(path, 2 * len(names))]
     return {name: [row[i] for row in rows] for i, name in enumerate(["time", *names])}
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 from benches import column_plan as plan
 from benches import column_post
 from benches import settling_post
-from benches.waves import MeasureError, first_edge, read_wrdata
+from benches.waves import MeasureError, first_edge, read_rows, read_wrdata, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "quacol.limits.toml"
@@ -82,14 +82,15 @@ def plot_codes(build, commit, output, supplies):
 # ---------------------------------------------------------------------------
 
 def settling_trace(waves, vdd):
-    """Time from EVAL, output and its error in percent of the step, up to the sample."""
+    """Time from EVAL, output and its error in percent of the step from its settled level, up to the sample."""
     threshold = vdd / 2
     start = first_edge(waves, "eval", threshold, after=settling_post.ACT_HIGH_NS)
     sample = first_edge(waves, "smpt", threshold, after=start, rising=False)
+    end = first_edge(waves, "eval", threshold, after=start, rising=False)
     inside = [i for i, time in enumerate(waves["time"]) if start <= time <= sample]
     if len(inside) < 2:
         raise MeasureError("no samples between EVAL and the sampling edge")
-    final = waves["vod"][inside[-1]]
+    final = value_at(waves, "vod", end - settling_post.FINAL_LEAD_NS)
     step = final - waves["vod"][inside[0]]
     if step == 0:
         raise MeasureError("the output does not move")
@@ -129,26 +130,14 @@ def plot_settling(build, commit, output, supplies):
 
 def read_loop(path):
     """Frequency, magnitude in dB and phase in degrees of an ota_loop file."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
     frequency, magnitude, phase = [], [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-        # wrdata writes the frequency before each vector
-        if len(values) != 4 or values[0] != values[2]:
+    # wrdata writes the frequency before each vector
+    for number, values in read_rows(path, 4):
+        if values[0] != values[2]:
             raise MeasureError(f"{path}:{number}: expected frequency, dB, frequency, degrees")
         frequency.append(values[0])
         magnitude.append(values[1])
         phase.append(values[3])
-    if len(frequency) < 2:
-        raise MeasureError(f"{path}: too few rows")
     return frequency, magnitude, phase
 
 

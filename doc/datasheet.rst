@@ -223,9 +223,10 @@ p(k) in the following figure, with the error code + 0.5 - p(k) below and the
    Codes against p(k), column testbench
 
 The settling testbench steps the amplifier from a k = 0 frame to a k = 16
-frame, with the CDAC of the k = 0 conversion rejoining it at 12.5 ns. The
+frame, with the CDAC of the k = 0 conversion rejoining it as EVAL rises. The
 following figure shows the differential output from EVAL rising to the
-sample, with the error in percent of the step and the 0.5 % band below.
+sample, with the error below in percent of the step and the 0.5 % band. The
+error is taken from the settled level, read 1 ns before EVAL falls.
 
 .. figure:: quacol_settling.png
    :width: 90 %

@@ -108,20 +108,20 @@ def test_corner_supplies_of_the_limits():
 
 def settling_waves(step=0.75, tau_ns=5.0):
     times = [0.5 * i for i in range(1201)]
-    start, sample = 462.5, 537.5
+    start, sample = 475.0, 537.5
     vod = [0.0 if t < start else step * (1 - math.exp(-(t - start) / tau_ns)) for t in times]
-    # EVAL passes VDD / 2 exactly at the start
+    # EVAL passes VDD / 2 exactly at the start, with SMPT
     eval_level = [1.8 if start < t < 550 else 0.9 if t == start else 0.0 for t in times]
-    smpt_level = [1.8 if 475 <= t < sample else 0.0 for t in times]
+    smpt_level = [1.8 if start <= t < sample else 0.0 for t in times]
     return {"time": times, "vod": vod, "eval": eval_level, "smpt": smpt_level}
 
 
 def test_settling_error_in_percent_of_the_step():
     times, vod, error = plots.settling_trace(settling_waves(), 1.8)
     assert times[0] == pytest.approx(0, abs=0.5)
-    assert times[-1] == pytest.approx(75, abs=0.5)
+    assert times[-1] == pytest.approx(62.5, abs=0.5)
     assert error[0] == pytest.approx(-100, abs=1)
-    assert error[-1] == 0
+    assert error[-1] == pytest.approx(0, abs=0.01)
     at_tau = min(range(len(times)), key=lambda i: abs(times[i] - 5.0))
     assert error[at_tau] == pytest.approx(-100 * math.exp(-1), abs=1)
 

@@ -14,23 +14,24 @@ START = 1812.5
 
 
 def synthetic(tau_ns, step=1.5):
+    """EVAL and SMPT rise together, SMPT falls 62.5 ns later and EVAL 75 ns later."""
     times = [1500.0 + 0.25 * i for i in range(1600)]
     waves = {"time": times, "vod": [], "eval": [], "smpt": []}
     for t in times:
         moved = 0.0 if t < START else step * (1 - math.exp(-(t - START) / tau_ns))
         waves["vod"].append(-0.75 + moved)
-        waves["eval"].append(VDD if START <= t < START + 87.5 else 0.0)
-        waves["smpt"].append(VDD if START + 12.5 <= t < START + 75 else 0.0)
+        waves["eval"].append(VDD if START <= t < START + 75 else 0.0)
+        waves["smpt"].append(VDD if START <= t < START + 62.5 else 0.0)
     return waves
 
 
 def expected(tau):
-    # last excursion beyond 0.5 % of the step from the value sampled at 75 ns
-    final = 1 - math.exp(-75 / tau)
-    return -tau * math.log(post.SHARE * final + (1 - final))
+    # last excursion beyond 0.5 % of the step from the level 1 ns before EVAL falls
+    final = 1 - math.exp(-74 / tau)
+    return min(62.5, -tau * math.log(post.SHARE * final + (1 - final)))
 
 
-@pytest.mark.parametrize("tau", [4.0, 2.0])
+@pytest.mark.parametrize("tau", [4.0, 2.0, 12.0])
 def test_exponential_known_answer(tau):
     results = post.measure(synthetic(tau), VDD)
     assert results["settle_ns"] == pytest.approx(expected(tau), abs=0.3)
@@ -60,4 +61,16 @@ def test_missing_eval_fails():
     waves = synthetic(4.0)
     waves["eval"] = [0.0] * len(waves["time"])
     with pytest.raises(MeasureError, match="edge of eval"):
+        post.measure(waves, VDD)
+
+
+def test_slow_tail_reaches_the_end_of_the_window():
+    # tau = 18 ns is still 1.5 % of the step from its settled level at the sample
+    assert post.measure(synthetic(18.0), VDD)["settle_ns"] == pytest.approx(62.5, abs=0.3)
+
+
+def test_eval_falling_with_the_sample_fails():
+    waves = synthetic(4.0)
+    waves["eval"] = list(waves["smpt"])
+    with pytest.raises(MeasureError, match="no later than the sample"):
         post.measure(waves, VDD)

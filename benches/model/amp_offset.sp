@@ -2,8 +2,8 @@ quacol model output offset testbench
 * ---------------------------------------------------------------------------
 * amp_offset.sp   Output offset of array and amplifier at k = 8
 * ---------------------------------------------------------------------------
-* The column runs one reset and one evaluation at k = 8 with the phases of
-* the SAR control, and stops once SMPT has fallen. The CDAC samples the
+* The column runs one reset and one evaluation at k = 8 with the frame's
+* phases from PWL sources, and stops once SMPT has fallen. The CDAC samples the
 * outputs as it does in the column, and the comparator stays unclocked.
 
 * ---------------------------------------------------------------------------
