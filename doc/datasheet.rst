@@ -178,16 +178,16 @@ reaches the code.
 
 Every row holds at each of the following corners unless the table names fewer.
 VREF is 0.8 V and IBIAS is 10 uA throughout. The resistor and capacitor
-corners are set high at ss and low at ff, and left at their default elsewhere.
+corners are set high at ss and low at ff, and not set at the other three.
 
 ======  =======  ========  ===========  ======================
 Corner  Process  VDD (V)   Temperature  Resistors, capacitors
 ======  =======  ========  ===========  ======================
-tt      tt       1.80      27 C         default
+tt      tt       1.80      27 C         not set
 ss      ss       1.71      -40 C        high
 ff      ff       1.89      85 C         low
-sf      sf       1.71      -40 C        default
-fs      fs       1.71      85 C         default
+sf      sf       1.71      -40 C        not set
+fs      fs       1.71      85 C         not set
 ======  =======  ========  ===========  ======================
 
 6.2 Characteristics

@@ -328,7 +328,7 @@ drawing the core and putting its extraction into every row.
 The five sign-off corners leave out several crossings of the specification's
 ranges. Each block's shortest testbench ran once at each of the corners of
 ``review/crossings.toml`` with the extracted core (``make crossings``, at
-commit 74a33fc, the converter at commit 0971938). Every row that these
+commit a18deec, after the timing change of section 7). Every row that these
 testbenches carry was met, so no crossing needed a repair or a row of its
 own. The table below gives the figures. The gain at the output levels is the
 OTA's own gain with its outputs at 0.425 V and 1.175 V (ota_levels), and the
@@ -353,7 +353,7 @@ array testbench writes and reads every cell.
      - 68.8
      - 84.8
      - 64.2
-     - 34.6
+     - 26.3
      - 0, -0.5
      - 0
      - 75, 0
@@ -363,7 +363,7 @@ array testbench writes and reads every cell.
      - 70.6
      - 82.8
      - 64.1
-     - 40.1
+     - 34.0
      - 0, 0.5
      - 0
      - 75, 0
@@ -373,7 +373,7 @@ array testbench writes and reads every cell.
      - 68.4
      - 84.8
      - 67.4
-     - 32.2
+     - 23.0
      - 0, -0.5
      - 0
      - 150, 0
@@ -383,7 +383,7 @@ array testbench writes and reads every cell.
      - 69.6
      - 84.7
      - 64.2
-     - 36.2
+     - 28.8
      - 0, -0.5
      - 0
      - 100, 0
@@ -393,7 +393,7 @@ array testbench writes and reads every cell.
      - 67.9
      - 81.8
      - 67.3
-     - 34.4
+     - 27.6
      - 0, 0.5
      - 0
      - 125, 0
@@ -403,7 +403,7 @@ array testbench writes and reads every cell.
      - 64.7
      - 80.9
      - 67.9
-     - 32.3
+     - 24.3
      - 0, 0.5
      - 0
      - 175, 0
@@ -413,7 +413,7 @@ array testbench writes and reads every cell.
      - 72.9
      - 84.8
      - 65.9
-     - 40.0
+     - 32.6
      - 0, -0.5
      - 0
      - 25, 0
@@ -431,9 +431,9 @@ output's centre.
 -----------
 
 The table below gives the time of each testbench in the clean-clone CI run
-at commit 0971938, from the times of its run files, with eight one-thread
+at commit a18deec, from the times of its run files, with eight one-thread
 runs on eight cores, against the budget of one run in the plan. The whole run
-took 137.8 CPU minutes (136.1 user and 1.7 system) and 19.5 min on 8 cores.
+took 166.2 CPU minutes (164.3 user and 1.8 system) and 21.9 min on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -446,61 +446,157 @@ took 137.8 CPU minutes (136.1 user and 1.7 system) and 19.5 min on 8 cores.
      - Total (CPU-min)
    * - column
      - 5
-     - 819
-     - 656
+     - 840
+     - 688
      - 360
-     - 54.6
+     - 57.4
    * - offset
      - 80
      -
-     - 31
+     - 30
      - 40
-     - 41.9
-   * - converter
+     - 40.1
+   * - model (block runs, 17 transistor frames, Icarus)
      - 5
-     - 194
-     - 197
-     -
-     - 16.5
+     - 294
+     - 297
+     - 240
+     - 24.7
    * - startup
      - 5
-     - 197
-     - 191
+     - 194
+     - 198
      - 180
-     - 15.9
+     - 16.5
+   * - converter
+     - 5
+     - 141
+     - 145
+     -
+     - 12.1
    * - ripple
      - 5
-     - 115
-     - 99
+     - 111
+     - 116
      - 360
-     - 8.3
+     - 9.6
    * - settling
      - 5
+     - 37
+     - 44
      - 40
-     - 41
-     - 40
-     - 3.5
-   * - ota_ac, noise, core_ac
-     - 15
-     - 12
-     - 4
-     - 40
-     - 1.0
-   * - fault on charge_gain (ota_ac)
-     - 5
-     - 5
-     - 6
-     -
-     - 0.5
-   * - core configuration (DRC, LVS, extraction, layout fault)
+     - 3.7
+   * - flow (two OpenROAD threads)
      - 1
+     - 71
+     - 71
+     - 600
+     - 1.2
+   * - ota_ac, noise, cdac, core_ac
+     - 20
+     - 10
+     - 3
+     - 40
+     - 0.7
+   * - logic
+     - 1
+     - under 1
+     - under 1
+     - 60
+     - 0.0
+   * - faults (charge_gain, cdac_weights, logic_bench, layout)
+     - 12
      -
      -
      -
-     - 0.2
+     - 0.3
 
-The column testbench is still over its budget of one run, about 1.8 times
-at the mean. The transient runs of the column, offset, converter and
-start-up testbenches make up about 90 % of the time. The core
-configuration's checks took 9 s (DRC 4 s, LVS and extraction 2 s, the
-layout fault 3 s).
+The column testbench is still over its budget of one run, about 1.9 times at
+the mean, and the model testbench about 1.2 times, but the whole run stays
+within the plan's 200 CPU minutes and 30 minutes on 8 cores. The model
+testbench spends about 270 s of its time on the 17 transistor frames and
+17 s on its four block runs. The transient runs of the column, offset,
+model, start-up and converter testbenches make up about 90 % of the time.
+
+7. Model, logic and flow
+------------------------
+
+The table below holds the findings met while the model, the logic
+testbench and the flow were built, and those of the review of the timing
+change in finding 15, which was reviewed as a change to the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 24 42
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 15
+     - The fifth comparison shared its clock edge with the next frame's
+       EVAL. The cells' plate steps moved VREF and VREFN through their
+       50 ohm sources while the comparator resolved, and a sample 1.3 mV
+       above the top decision level read 0 (codes 1 and 30 at k = 0 and
+       16, the model 0 and 31)
+     - major
+     - EVAL rises half a cycle into the frame (12.5 ns), after the
+       decision is latched (Design failures, 7.1). The timing table of the
+       plan still reads EVAL from 0, and the datasheet's section 4 gives
+       the timing as built
+     - CI run at commit a18deec: the column testbench reads 0 and 31 at
+       k = 0 and 16 at every corner, the model agrees on all 17 codes at
+       tt, ff and sf, and at ss and fs differs by one code at k = 8 alone,
+       which sits exactly on the MSB level
+   * - 16
+     - With EVAL at 12.5 ns the settling testbench read the settled level
+       at the sample, 2.5 ns after the 60 ns limit, so an output with an
+       18 ns time constant read 59.9 ns and passed
+     - major
+     - the settled level is read 1 ns before EVAL falls (Design failures,
+       7.11), and the unit tests hold an 18 ns output to the whole window
+     - CI run at commit a18deec: settling 25.9 to 31.0 ns over the
+       corners, worst at ss
+   * - 17
+     - The converter testbench still expected EVAL at the frame start and
+       counted its 43 frames as code errors, a figure that no row reads
+     - major
+     - EVAL is expected 12.5 ns into frame 0 (Design failures, 7.12)
+     - CI run at commit a18deec: code_errors 0 at every corner
+   * - 18
+     - The comparator's offset was read on a rising ramp alone, which took
+       its 1.0 mV hysteresis at ff for an offset of +0.5 mV, and the model
+       read k = 8 and 16 one code low there
+     - minor
+     - the ramp rises and falls, the offset is the mean of the two trip
+       points, and a run whose decisions are mixed over more than 1 mV
+       fails (Design failures, 7.9 and 7.10)
+     - CI run at commit a18deec: offset within 0.0002 uV at every corner,
+       hysteresis 1.0 mV at ff and under 0.0001 mV elsewhere
+   * - 19
+     - CMC and CLKC, the clock ANDed with a register, leave the SAR control
+       through ports alone, so OpenSTA inferred no gating check on them
+     - major
+     - a data check on each AND gate holds its enable steady while the
+       clock is high (Design failures, 7.5 and 7.6), and every output has
+       a 5 ns budget from its clock edge (7.7)
+     - CI run at commit a18deec: no routing, DRC or antenna violation,
+       setup slack 0.92 ns (slow) and 3.47 ns (fast), hold slack 0.83 ns
+       (slow) and 0.18 ns (fast), with a 5 % derate. The placed block
+       covers 1996 um2 at 50 % utilization
+   * - 20
+     - A circuit fault must move a parameter of the model and fail a short
+       row, because a fault reruns its row at every corner
+     - major
+     - one unit of the CDAC's MSB is left out of the generated schematic,
+       and the own row cdac_weights holds each bit weight against the
+       sampled attenuation to 0.06 LSB, so that five bits stay within the
+       0.3 LSB budget of systematic code error. The model reads its bit
+       weights from the same testbench
+     - CI run at commit a18deec: the row holds 0.002 to 0.015 LSB over
+       the corners and reads 0.50 to 0.52 LSB with the fault, about 2 s a
+       corner
+
+The corner crossings of section 5 were run again after the timing change of
+finding 15, and every row that their testbenches carry was met.

@@ -342,3 +342,17 @@ kept with its cause and the fix, so that the same mistake is not made twice.
    falls, the offset is the mean of the two trip points, and the
    hysteresis (1.0 mV at ff) is printed beside it. The model at ff then
    agrees with the transistors on all 17 codes.
+
+7.11 Settling read against the sample
+   Once EVAL rose at 12.5 ns the settling testbench read the settled level
+   at the sample, 62.5 ns after EVAL and only 2.5 ns beyond the 60 ns
+   limit, so a single-pole output with an 18 ns time constant, still 3.1 %
+   of its step away at the sample, read 59.9 ns and passed. The settled
+   level is now read 1 ns before EVAL falls, 12.5 ns after the sample, and
+   the same output reads 62.5 ns, the whole window, and fails.
+
+7.12 Converter frames counted as errors
+   The converter testbench checked that the first EVAL rises at the start
+   of frame 0 and, when it did not, counted all 43 frames as code errors,
+   a figure that no row reads. It now expects EVAL half a cycle into the
+   frame and reads 0 code errors at tt.
