@@ -116,7 +116,7 @@ make setup
 | Command | What it does |
 |---|---|
 | `make test` | builds everything, runs the unit tests and then `signoff run` on `signoff/quacol_core.toml` and `signoff/quacol.toml` |
-| `make column` | runs the column testbench at the typical corner and prints its 17 codes against p(k) |
+| `make column` | runs the column testbench at the typical corner and leaves its 17 codes against p(k) in `post.log` of the run folder that it names |
 | `make flow` | takes the SAR control through the stock OpenROAD flow into `build/flow` |
 | `make layout` | draws the core into `build/gds/quacol_core.gds` from `layout/quacol_core.tcl` |
 | `make datasheet`, `make plots` | write the datasheet's tables and plots from a sign-off run (`RUN_BUILD`, `RUN_COMMIT`) |
@@ -126,7 +126,8 @@ make setup
 | `make sizing` | refits the inversion-factor table from fresh sweeps |
 
 Only `make test` runs in CI. The others are run by hand and leave their
-results in `build/`.
+results in `build/`, apart from `make datasheet` and `make plots`, which
+rewrite the generated tables and pictures in `doc/`.
 
 ## 5. Documents
 
