@@ -2,24 +2,23 @@
 # model_column.py   Frames and codes of the model comparison
 # ---------------------------------------------------------------------------
 
-from benches.column_plan import CELLS, activation
+from benches.column_plan import CELLS, EVAL_DELAY_NS, FRAME_NS, activation
+from benches.column_post import EDGE_TOLERANCE_NS, code_at
 from benches.waves import MeasureError, crossings, value_at
 
 # Dot-product values in frame order, with full-scale jumps first
 ORDER = (0, 16, 8, 1, 15, 2, 14, 3, 13, 4, 12, 5, 11, 6, 10, 7, 9)
 
 # Timing of benches/model/column.sp
-FIRST_EVAL_NS = 275.0
-FRAME_NS = 200.0
+FIRST_FRAME_NS = 262.5       # logic released at 100 ns
 ACT_LEAD_NS = 60.0           # activations change this long before their EVAL
 CODE_READ_NS = 220.0         # code of a frame, published 200 ns after its EVAL
-EDGE_TOLERANCE_NS = 2.0
 
 COLUMNS = ["code4", "code3", "code2", "code1", "code0", "eval", "smpt", "vod"]
 
 
 def eval_time(index):
-    return FIRST_EVAL_NS + FRAME_NS * index
+    return FIRST_FRAME_NS + EVAL_DELAY_NS + FRAME_NS * index
 
 
 def vectors(order=ORDER):
@@ -50,8 +49,6 @@ def codes(waves, vdd, order=ORDER):
                    if start < t < start + FRAME_NS]
         if not samples:
             raise MeasureError(f"no SMPT falling edge in frame {index}")
-        read = start + CODE_READ_NS
-        code = sum(1 << (4 - bit) for bit, name in enumerate(COLUMNS[:5])
-                   if value_at(waves, name, read) > threshold)
+        code = code_at(waves, start + CODE_READ_NS, threshold)
         results[k] = {"code": code, "vod": value_at(waves, "vod", samples[0])}
     return results
