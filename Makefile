@@ -9,9 +9,9 @@ export PDK_ROOT
 SCHEMATICS := $(wildcard xschem/quacol_*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all setup netlists sar layout plots stimuli test unit signoff column review clean
+.PHONY: all setup netlists sar layout extracted plots stimuli test unit signoff column review clean
 
-all: netlists sar stimuli layout
+all: netlists sar stimuli layout extracted
 
 # ---------------------------------------------------------------------------
 # Python for the tests, bench scripts and plots
@@ -66,6 +66,25 @@ build/gds/quacol_core.gds: layout/quacol_core.tcl
 	$(MAGIC) layout/quacol_core.tcl > build/gds/quacol_core.log 2>&1 || \
 	    { tail -20 build/gds/quacol_core.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/quacol_core.log; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Extractions of the drawn cells, parallel fingers merged
+# ---------------------------------------------------------------------------
+# Each drawn cell CELL has its own configuration signoff/CELL.toml, whose
+# entry CELL_merged names the merged netlist. signoff refuses a configuration
+# whose extracted netlist is missing, so Magic's netlist is taken with that
+# entry cleared.
+
+DRAWN  := quacol_core
+MERGED := $(DRAWN:%=build/extracted/%.merged.spice)
+
+extracted: $(MERGED)
+
+build/extracted/%.merged.spice: build/gds/%.gds signoff/%.toml layout/merge_fingers.py \
+                                $(NETLISTS) $(wildcard spice/*.spice)
+	@mkdir -p build/extracted
+	signoff extract -D $*_merged= signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # Layout picture of the datasheet, outside CI
 plots: doc/quacol_core_layout.png datasheet-plots
@@ -202,11 +221,22 @@ crossings: all
 unit: netlists
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, the drawn core first
+# Every configuration in signoff/, run side by side, each into its own log
+# that is printed once both have ended
+SIGNOFF_CONFIGS := quacol_core quacol
+
 signoff: all
-	@status=0; \
-	for config in signoff/quacol_core.toml signoff/quacol.toml; do \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/log
+	@pids=; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    signoff run signoff/$$config.toml > build/log/signoff.$$config.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    echo "=== signoff run signoff/$$config.toml"; \
+	    cat build/log/signoff.$$config.log; \
 	done; exit $$status
 
 test: unit signoff
