@@ -19,35 +19,37 @@ quacol start-up testbench
 * ---------------------------------------------------------------------------
 .include column_sources.spice
 
-* supply ramp from 0 V, 100 to 600 ns (benches/startup_post.py, RAMP_END_NS)
-vsupply vdd 0 pwl(0 0 100n 0 600n {vdd})
+* supply ramp from 0 V, 0 to 500 ns (benches/startup_post.py, RAMP_END_NS)
+vsupply vdd 0 pwl(0 0 500n {vdd})
 
-* reset held until 1.5 us, first EVAL at 1675 ns
-vrstn rstn_source 0 pwl(0 0 1500n 0 1500.2n {vdd})
+* reset released at 525 ns, first EVAL at 700 ns
+vrstn rstn_source 0 pwl(0 0 525n 0 525.2n {vdd})
 rrstn rstn_source rstn {rsource}
 
-* every weight written to 1 during reset
-vwe we_source 0 pwl(0 0 690n 0 690.2n {vdd} 1110n {vdd} 1110.2n 0)
+* every weight written to 1, rise and fall cells in turn, seven words
+* from 510 ns and three in the reset phase of each of the first three
+* frames (EVAL + 90 ns), so that the first valid frame finds them all
+vwe we_source 0 pwl(0 0 505n 0 505.2n {vdd} 690n {vdd} 690.2n 0 785n 0 785.2n {vdd} 875n {vdd} 875.2n 0 985n 0 985.2n {vdd} 1075n {vdd} 1075.2n 0 1185n 0 1185.2n {vdd} 1275n {vdd} 1275.2n 0)
 rwe we_source we {rsource}
 vwd wd_source 0 {vdd}
 rwd wd_source wd {rsource}
-* one word at a time, 15 ns pulses every 25 ns from 700 ns
-vwl0  wl0_source 0 pulse(0 {vdd} 705n 200p 200p 15n 1)
-vwl1  wl1_source 0 pulse(0 {vdd} 730n 200p 200p 15n 1)
-vwl2  wl2_source 0 pulse(0 {vdd} 755n 200p 200p 15n 1)
-vwl3  wl3_source 0 pulse(0 {vdd} 780n 200p 200p 15n 1)
-vwl4  wl4_source 0 pulse(0 {vdd} 805n 200p 200p 15n 1)
-vwl5  wl5_source 0 pulse(0 {vdd} 830n 200p 200p 15n 1)
-vwl6  wl6_source 0 pulse(0 {vdd} 855n 200p 200p 15n 1)
-vwl7  wl7_source 0 pulse(0 {vdd} 880n 200p 200p 15n 1)
-vwl8  wl8_source 0 pulse(0 {vdd} 905n 200p 200p 15n 1)
-vwl9  wl9_source 0 pulse(0 {vdd} 930n 200p 200p 15n 1)
-vwl10 wl10_source 0 pulse(0 {vdd} 955n 200p 200p 15n 1)
-vwl11 wl11_source 0 pulse(0 {vdd} 980n 200p 200p 15n 1)
-vwl12 wl12_source 0 pulse(0 {vdd} 1005n 200p 200p 15n 1)
-vwl13 wl13_source 0 pulse(0 {vdd} 1030n 200p 200p 15n 1)
-vwl14 wl14_source 0 pulse(0 {vdd} 1055n 200p 200p 15n 1)
-vwl15 wl15_source 0 pulse(0 {vdd} 1080n 200p 200p 15n 1)
+* one word at a time, 15 ns pulses
+vwl0  wl0_source 0 pulse(0 {vdd} 515n 200p 200p 15n 1)
+vwl1  wl1_source 0 pulse(0 {vdd} 565n 200p 200p 15n 1)
+vwl2  wl2_source 0 pulse(0 {vdd} 615n 200p 200p 15n 1)
+vwl3  wl3_source 0 pulse(0 {vdd} 665n 200p 200p 15n 1)
+vwl4  wl4_source 0 pulse(0 {vdd} 820n 200p 200p 15n 1)
+vwl5  wl5_source 0 pulse(0 {vdd} 995n 200p 200p 15n 1)
+vwl6  wl6_source 0 pulse(0 {vdd} 1045n 200p 200p 15n 1)
+vwl7  wl7_source 0 pulse(0 {vdd} 1220n 200p 200p 15n 1)
+vwl8  wl8_source 0 pulse(0 {vdd} 540n 200p 200p 15n 1)
+vwl9  wl9_source 0 pulse(0 {vdd} 590n 200p 200p 15n 1)
+vwl10 wl10_source 0 pulse(0 {vdd} 640n 200p 200p 15n 1)
+vwl11 wl11_source 0 pulse(0 {vdd} 795n 200p 200p 15n 1)
+vwl12 wl12_source 0 pulse(0 {vdd} 845n 200p 200p 15n 1)
+vwl13 wl13_source 0 pulse(0 {vdd} 1020n 200p 200p 15n 1)
+vwl14 wl14_source 0 pulse(0 {vdd} 1195n 200p 200p 15n 1)
+vwl15 wl15_source 0 pulse(0 {vdd} 1245n 200p 200p 15n 1)
 rwl0  wl0_source wl0 {rsource}
 rwl1  wl1_source wl1 {rsource}
 rwl2  wl2_source wl2 {rsource}
@@ -65,7 +67,9 @@ rwl13 wl13_source wl13 {rsource}
 rwl14 wl14_source wl14 {rsource}
 rwl15 wl15_source wl15 {rsource}
 
-* k = 12 in every frame, six rise and six fall cells (benches/startup_post.py, K)
+
+* k = 12 from the third frame on, six rise and six fall cells
+* (benches/startup_post.py, K)
 vact_on act_on_source 0 {vdd}
 ract_on act_on_source act_on {rsource}
 vact_off act_off_source 0 0
@@ -88,7 +92,7 @@ xcolumn vdd 0 vref vrefn ibias
 .control
 set num_threads=1
 save v(xcolumn.outp) v(xcolumn.outn) v(clk) v(valid) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 0.5n 2800n 0 1n
+tran 0.5n 1750n 0 1n
 linearize v(xcolumn.outp) v(xcolumn.outn) v(clk) v(valid) v(code4) v(code3) v(code2) v(code1) v(code0)
 wrdata startup.dat v(xcolumn.outp) v(xcolumn.outn) v(clk) v(valid) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

@@ -6,7 +6,7 @@ from benches.column_plan import p_lsb
 from benches.waves import MeasureError, crossings, read_wrdata, run_post, value_at
 
 COLUMNS = ["outp", "outn", "clk", "valid", "code4", "code3", "code2", "code1", "code0"]
-RAMP_END_NS = 600.0          # supply ramp of benches/startup.sp ends here
+RAMP_END_NS = 500.0          # supply ramp of benches/startup.sp ends here
 K = 12                       # dot product of every frame of benches/startup.sp
 WINDOW_V = 0.010
 

@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
+from pathlib import Path
 
 import pytest
 
@@ -65,3 +67,26 @@ def test_first_code():
 def test_no_valid_fails():
     with pytest.raises(MeasureError, match="never rises"):
         post.measure(synthetic(100.0, valid_ns=1e9), VREF, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+DECK = Path(__file__).resolve().parents[1] / "benches" / "startup.sp"
+FIRST_EVAL_NS = 700.0        # reset released at 525 ns
+FRAME_NS = 200.0
+WARMUP_FRAMES = 4
+
+
+def test_deck_ramp_writes_and_stop():
+    text = DECK.read_text()
+    ramp = re.search(r"^vsupply vdd 0 pwl\(0 0 ([\d.]+)n \{vdd\}\)", text, re.M)
+    assert float(ramp[1]) == post.RAMP_END_NS
+    pulses = {int(cell): float(start) for cell, start in
+              re.findall(r"^vwl(\d+)\s+\S+ 0 pulse\(0 \{vdd\} ([\d.]+)n", text, re.M)}
+    assert sorted(pulses) == list(range(16))
+    first_valid = FIRST_EVAL_NS + WARMUP_FRAMES * FRAME_NS
+    assert all(post.RAMP_END_NS < start < first_valid - FRAME_NS for start in pulses.values())
+    stop = float(re.search(r"^tran \S+ ([\d.]+)n", text, re.M)[1])
+    assert stop >= first_valid + FRAME_NS + 25.0
