@@ -1,12 +1,12 @@
 quacol offset testbench
 * ---------------------------------------------------------------------------
-* offset.sp   Differential offset of one mismatch sample at k = 8
+* offset.sp   In-situ offset of one mismatch sample at k = 8
 * ---------------------------------------------------------------------------
-* The column runs one frame at k = 8 and is held at the MSB trial, so the
-* top-plate difference before the first comparison is the offset of the
-* amplifier, its switches and the CDAC sampling. A second comparator, with
-* its own mismatch draw, finds its trip point by a binary search of its
-* differential input. benches/offset_post.py combines the two.
+* The column runs one frame at k = 8 and holds the MSB trial. Its own
+* comparator is clocked by CLKC as in conversion, kickback included, and a
+* search steps the top plates against each decision through two bench
+* capacitors. benches/offset_post.py finds the trip level of the top-plate
+* difference from its value before each CLKC edge and the decision after it.
 
 * ---------------------------------------------------------------------------
 * Include
@@ -37,14 +37,26 @@ quacol offset testbench
 .param tframe=162.5n
 .param vcmc_start={0.82*vref}
 
-* Comparator search about the top-plate common mode of the MSB trial,
-* VREF (1 - a/2) with the attenuation a near 0.85. The search reaches twice
-* its first step either way. It waits two warm-up decisions, because the
-* first decision after the operating point can fall either way.
-.param comp_cm={0.575*vref}
-.param search_step=32m
-.param twarm={2*tclk}
+* one-LSB DAC step and return after the sample, the first CLKC edge a
+* cycle after the sample, and the end of the clock
+.param tstep={tframe+95n}
+.param treturn={tframe+105n}
+.param tcompare={tframe+112.5n}
+.param tclkstop={tframe+92.5n}
+.param decisions=6
+.param tstop={tcompare+decisions*tclk}
+
+* Search on the top plates through two bench capacitors. The first step
+* is about 16 mV at the plates, the last 2 mV, and the search reaches
+* 30 mV either way. One warm-up decision comes first, because the
+* comparator idles until tcompare and its set-reset latch starts in either
+* state.
+.param ccouple=5f
+.param search_step=1.0
+.param search_halvings=4
+.param twarm={tclk}
 .param csearch=1p
+.param search_cm={vdd/2}
 
 * ---------------------------------------------------------------------------
 * Sources
@@ -59,11 +71,19 @@ rreturn vrefn_source vrefn {rsource}
 ibias vdd ibias {ibias}
 rbias vdd ibias {rbias}
 
-* 40 MHz clock, rising edges at tclk0 + n tclk
-vclock clk_source 0 pulse(0 {vdd} {tclk0-0.1n} 200p 200p {tclk/2-200p} {tclk})
+* 40 MHz clock, rising edges at tclk0 + n tclk. It stops low after the
+* sample, which holds the CMFB refresh of the resetting amplifier. The
+* amplifier is off the CDAC then, and its refresh would only cost time
+* points.
+vclock clk_pulse 0 pulse(0 {vdd} {tclk0-0.1n} 200p 200p {tclk/2-200p} {tclk})
+bclock clk_source 0 v={v(clk_pulse)*(time < tclkstop)}
 rclock clk_source clk {rsource}
 
-* static levels: activations, write port, DAC bits, comparator clock
+* comparator clock from the MSB trial on, in phase with clk
+vclockc clkc_source 0 pulse(0 {vdd} {tcompare-0.1n} 200p 200p {tclk/2-200p} {tclk})
+rclockc clkc_source clkc {rsource}
+
+* static levels: activations, write port, DAC bits
 vhigh high_source 0 {vdd}
 rhigh high_source high {rsource}
 vlow low_source 0 0
@@ -88,43 +108,52 @@ rsmp smp_source smp {rsource}
 * CMC is clk AND RST, as the logic makes it
 xcmc clk rst 0 0 vdd vdd cmc sky130_fd_sc_hd__and2_4
 
-* MSB trial (D = 16) from the sample on, then D = 17 at the second bit update
-vdp0 dp0_source 0 pwl(0 0 {tframe+112.4n} 0 {tframe+112.6n} {vdd})
+* MSB trial (D = 16) from the sample on, D = 17 for one cycle to read the
+* attenuation, then D = 16 again for the comparisons
+vdp0 dp0_source 0 pwl(0 0 {tstep-0.1n} 0 {tstep+0.1n} {vdd}
++ {treturn-0.1n} {vdd} {treturn+0.1n} 0)
 rdp0 dp0_source dp0 {rsource}
-vdn0 dn0_source 0 pwl(0 {vdd} {tframe+112.4n} {vdd} {tframe+112.6n} 0)
+vdn0 dn0_source 0 pwl(0 {vdd} {tstep-0.1n} {vdd} {tstep+0.1n} 0
++ {treturn-0.1n} 0 {treturn+0.1n} {vdd})
 rdn0 dn0_source dn0 {rsource}
 
-* Comparator search. After each decision the search node steps against
-* it, by search_step halved every cycle, in a window of the low clock phase.
-vwindow window 0 pulse(0 1 {tclk0+twarm+14.5n} 200p 200p 7.6n {tclk})
-bsearch 0 search i={-csearch*search_step/7.8n*v(window)
-+ *pow(0.5, floor((time-tclk0-twarm-13.5n)/tclk))*(v(search_outp)-v(search_outn))/vdd}
+* Search. In a window of each low CLKC phase the search node steps by
+* search_step, halved every cycle, in the direction of the decision. CMPP
+* high means TOPN above TOPP, so TOPP is raised.
+vwindow window 0 pulse(0 1 {tcompare+twarm+14.5n} 200p 200p 7.6n {tclk})
+bsearch 0 search i={csearch*search_step/7.8n*v(window)
++ *pow(0.5, min(max(floor((time-tcompare-twarm-13.5n)/tclk), 0), search_halvings))
++ *(v(cmpp)-v(cmpn))/vdd}
 csearch search 0 {csearch}
-bsearchp searchp_source 0 v={comp_cm+v(search)/2}
+rsearch search 0 1g
+
+* The two sides are linear controlled sources. Behavioural sources here
+* cost five times the CPU at ss.
+vsearchcm searchcm 0 {search_cm}
+esearchp searchp_source searchcm search 0 0.5
 rsearchp searchp_source searchp {rsource}
-bsearchn searchn_source 0 v={comp_cm-v(search)/2}
+esearchn searchn_source searchcm search 0 -0.5
 rsearchn searchn_source searchn {rsource}
+
+* bench coupling onto the floating top plates, a few fF against their
+* 350 fF, so the attenuation and common mode are read with them in place
+ccouplep searchp xcolumn.topp {ccouple}
+ccouplen searchn xcolumn.topn {ccouple}
 
 * ---------------------------------------------------------------------------
 * DUT
 * ---------------------------------------------------------------------------
 * k = 8: every weight 1, activations 0 to 3 (rise cells) and 8 to 11 (fall
-* cells) high. The column comparator stays unclocked to keep its kickback
-* off the top plates.
+* cells) high
 xcolumn vdd 0 vref vrefn ibias
 + high high high high low low low low high high high high low low low low
 + low low low low low low low low low low low low low low low low low low
-+ rst eval smpt smp cmc low high low low low dp0 low high high high dn0 cmpp cmpn
++ rst eval smpt smp cmc clkc high low low low dp0 low high high high dn0 cmpp cmpn
 + quacol_column
-
-* the searched comparator, inputs wired as TOPN and TOPP are in the column
-xcompare vdd 0 searchp searchn clk search_outp search_outn quacol_comp
 
 * wire load estimates of the comparator outputs
 cwcmpp cmpp 0 5f
 cwcmpn cmpn 0 5f
-cwsearchp search_outp 0 5f
-cwsearchn search_outn 0 5f
 
 .include column_start.spice
 .ic v(search)=0
@@ -135,10 +164,12 @@ cwsearchn search_outn 0 5f
 * The waves go to offset.dat for benches/offset_post.py. weights counts the
 * latches that hold 1 at each time point.
 
+.csparam tstop={tstop}
+
 .control
 set num_threads=1
-save v(xcolumn.topp) v(xcolumn.topn) v(xcolumn.outp) v(xcolumn.outn) v(eval) v(clk)
-+ v(search) v(search_outp) v(search_outn)
+save v(xcolumn.topp) v(xcolumn.topn) v(xcolumn.outp) v(xcolumn.outn) v(eval) v(clkc)
++ v(cmpp) v(cmpn)
 + v(xcolumn.xarray.xcell0.q) v(xcolumn.xarray.xcell0.qb)
 + v(xcolumn.xarray.xcell1.q) v(xcolumn.xarray.xcell1.qb)
 + v(xcolumn.xarray.xcell2.q) v(xcolumn.xarray.xcell2.qb)
@@ -155,11 +186,12 @@ save v(xcolumn.topp) v(xcolumn.topn) v(xcolumn.outp) v(xcolumn.outn) v(eval) v(c
 + v(xcolumn.xarray.xcell13.q) v(xcolumn.xarray.xcell13.qb)
 + v(xcolumn.xarray.xcell14.q) v(xcolumn.xarray.xcell14.qb)
 + v(xcolumn.xarray.xcell15.q) v(xcolumn.xarray.xcell15.qb)
-tran 1n 290n
+tran 1n $&tstop
 
 let vtop = v(xcolumn.topp) - v(xcolumn.topn)
+let topcm = (v(xcolumn.topp) + v(xcolumn.topn)) / 2
 let outcm = (v(xcolumn.outp) + v(xcolumn.outn)) / 2
-let decision = v(search_outp) - v(search_outn)
+let decision = v(cmpp) - v(cmpn)
 let weights = (v(xcolumn.xarray.xcell0.q) gt v(xcolumn.xarray.xcell0.qb))
 let weights = weights + (v(xcolumn.xarray.xcell1.q) gt v(xcolumn.xarray.xcell1.qb))
 let weights = weights + (v(xcolumn.xarray.xcell2.q) gt v(xcolumn.xarray.xcell2.qb))
@@ -176,7 +208,7 @@ let weights = weights + (v(xcolumn.xarray.xcell12.q) gt v(xcolumn.xarray.xcell12
 let weights = weights + (v(xcolumn.xarray.xcell13.q) gt v(xcolumn.xarray.xcell13.qb))
 let weights = weights + (v(xcolumn.xarray.xcell14.q) gt v(xcolumn.xarray.xcell14.qb))
 let weights = weights + (v(xcolumn.xarray.xcell15.q) gt v(xcolumn.xarray.xcell15.qb))
-wrdata offset.dat vtop outcm v(eval) v(clk) v(search) decision weights
+wrdata offset.dat vtop topcm outcm v(eval) v(clkc) decision weights
 .endc
 
 .end

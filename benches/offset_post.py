@@ -1,19 +1,21 @@
 # ---------------------------------------------------------------------------
-# offset_post.py   Differential offset at the ADC input, in LSB
+# offset_post.py   In-situ differential offset at the ADC input, in LSB
 # ---------------------------------------------------------------------------
 
 from benches.waves import MeasureError, crossings, first_edge, read_wrdata, run_post, value_at
 
-COLUMNS = ["vtop", "outcm", "eval", "clk", "search", "decision", "weights"]
-SAMPLE_NS = 99.0             # MSB trial on the DAC, before the first CLKC edge
-STEP_NS = 124.0              # D = 17 from 112.5 ns (benches/offset.sp)
-DECISION_NS = 10.0           # comparator output read this long after its clock edge
-WARMUP = 2                   # decisions before the search starts (benches/offset.sp)
+COLUMNS = ["vtop", "topcm", "outcm", "eval", "clkc", "decision", "weights"]
+STEP_NS = (94.5, 104.5)      # top plates at D = 16 and D = 17 (benches/offset.sp)
+BEFORE_EDGE_NS = 0.5         # top plates read this long before each CLKC edge
+DECISION_NS = 12.0           # decision read at the end of the CLKC high phase
+WARMUP = 1                   # decisions before the search starts (benches/offset.sp)
 WEIGHTS = 16
 CM_SAMPLES_NS = (-52.0, -27.0)   # the last two clock low phases of the reset
 CM_STEP_V = 0.010
 CM_WINDOW_V = 0.050
 ATTENUATION_RANGE = (0.5, 1.0)
+BRACKET_V = 0.003            # widest gap left between opposite decisions, 2 mV nominal
+MEMORY_V = 0.005             # deepest overlap of opposite decisions
 
 
 def check_weights(waves):
@@ -31,32 +33,49 @@ def check_common_mode(waves, start, vref):
         raise MeasureError(f"output common mode {later:.4f} V at the end of the reset, not within {CM_WINDOW_V * 1e3:.0f} mV of {vref} V")
 
 
-def top_plates(waves, start, lsb):
-    """Top-plate difference V(TOPP) - V(TOPN) in the MSB trial, and the attenuation from the D = 17 step."""
-    sampled = value_at(waves, "vtop", start + SAMPLE_NS)
-    attenuation = (value_at(waves, "vtop", start + STEP_NS) - sampled) / lsb
-    low, high = ATTENUATION_RANGE
-    if not low < attenuation <= high:
-        raise MeasureError(f"the one-LSB DAC step moves the top plates by {attenuation:.4g} LSB, not by {low} to {high}")
-    return sampled, attenuation
+def attenuation(waves, start, lsb):
+    """Top-plate step of a one-LSB DAC step, in LSB, before the comparator is clocked."""
+    low, high = (value_at(waves, "vtop", start + time) for time in STEP_NS)
+    value = (high - low) / lsb
+    bottom, top = ATTENUATION_RANGE
+    if not bottom < value <= top:
+        raise MeasureError(f"the one-LSB DAC step moves the top plates by {value:.4g} LSB, not by {bottom} to {top}")
+    return value
 
 
-def comparator_trip(waves, vdd):
-    """Input difference at which the searched comparator's decision changes."""
-    edges = [t for t in crossings(waves["time"], waves["clk"], vdd / 2) if t + DECISION_NS <= waves["time"][-1]]
-    edges = edges[WARMUP:]
-    if len(edges) < 2:
-        raise MeasureError("too few comparator decisions")
-    levels = [value_at(waves, "search", t) for t in edges]
-    decisions = [value_at(waves, "decision", t + DECISION_NS) > 0 for t in edges]
-    if all(decisions) or not any(decisions):
-        raise MeasureError("every comparator decision has one sign, so the trip point is outside the search")
-    trip = waves["search"][-1]
-    tolerance = 2 * abs(trip - levels[-1])
-    for time, level, decision in zip(edges, levels, decisions):
-        if abs(level - trip) > tolerance and decision != (level > trip):
-            raise MeasureError(f"the decision at {time:.4g} ns contradicts the trip point {trip * 1e3:.4g} mV")
-    return trip
+def decisions(waves, start, vdd):
+    """Top-plate difference before each CLKC edge after the DAC step, and whether CMPP was set."""
+    end = waves["time"][-1]
+    edges = [t for t in crossings(waves["time"], waves["clkc"], vdd / 2)
+             if t > start + STEP_NS[1] and t + DECISION_NS <= end]
+    if len(edges) <= WARMUP:
+        raise MeasureError(f"{len(edges)} comparator decisions, not more than {WARMUP}")
+    levels = [value_at(waves, "vtop", t - BEFORE_EDGE_NS) for t in edges]
+    settled = [value_at(waves, "decision", t + DECISION_NS) for t in edges]
+    for time, value in zip(edges, settled):
+        if abs(value) < vdd / 2:
+            raise MeasureError(f"the decision of the CLKC edge at {time:.4g} ns is {value:.3g} V, not latched")
+    return edges, levels, [value > 0 for value in settled]
+
+
+def trip_level(levels, set_high):
+    """Top-plate difference at which the decision changes, from the search after its warm-up.
+
+    CMPP set means the top-plate difference lies below the trip. The trip is
+    the mid-point between the highest level that set CMPP and the lowest that
+    cleared it. A decision that remembers the one before it lets these two
+    overlap, and the mid-point then falls between the trips of both states.
+    """
+    below = [level for level, high in zip(levels[WARMUP:], set_high[WARMUP:]) if high]
+    above = [level for level, high in zip(levels[WARMUP:], set_high[WARMUP:]) if not high]
+    if not below or not above:
+        raise MeasureError("every decision of the search has one sign, so the trip level is outside the search")
+    lower, upper = max(below), min(above)
+    if upper - lower > BRACKET_V:
+        raise MeasureError(f"the search leaves {(upper - lower) * 1e3:.3g} mV between opposite decisions, more than {BRACKET_V * 1e3:.3g} mV")
+    if lower - upper > MEMORY_V:
+        raise MeasureError(f"decisions overlap by {(lower - upper) * 1e3:.3g} mV, more than {MEMORY_V * 1e3:.3g} mV")
+    return (lower + upper) / 2
 
 
 def measure(waves, vdd, vref):
@@ -64,14 +83,16 @@ def measure(waves, vdd, vref):
     start = first_edge(waves, "eval", vdd / 2)
     check_weights(waves)
     check_common_mode(waves, start, vref)
-    sampled, attenuation = top_plates(waves, start, lsb)
-    trip = comparator_trip(waves, vdd)
-    # The column comparator sees TOPN - TOPP = -sampled and decides 1 above
-    # trip, so the offset that adds to Vod is -(sampled + trip) / attenuation.
-    amplifier = -sampled / attenuation / lsb
-    comparator = -trip / attenuation / lsb
+    gain = attenuation(waves, start, lsb)
+    edges, levels, set_high = decisions(waves, start, vdd)
+    sampled = levels[0]
+    trip = trip_level(levels, set_high)
+    # CMPP is set below the trip, so an input Vod reads as Vod + (trip - sampled) / a
+    amplifier = -sampled / gain / lsb
+    comparator = trip / gain / lsb
     return {"offset_lsb": amplifier + comparator, "offset_amp_lsb": amplifier,
-            "offset_comp_lsb": comparator, "attenuation": attenuation}
+            "offset_comp_lsb": comparator, "attenuation": gain,
+            "msb_cm_v": value_at(waves, "topcm", edges[0] - BEFORE_EDGE_NS)}
 
 
 def main():
