@@ -356,3 +356,69 @@ kept with its cause and the fix, so that the same mistake is not made twice.
    of frame 0 and, when it did not, counted all 43 frames as code errors,
    a figure that no row reads. It now expects EVAL half a cycle into the
    frame and reads 0 code errors at tt.
+
+8. In-situ offset, comparator redesign and CI time
+--------------------------------------------------
+
+8.1 The offset read off the top plates
+   The offset testbench searched a second comparator through a 50 ohm source
+   at a fixed common mode, with the column comparator unclocked, and gave
+   the comparator 0.156 LSB at ff. Clocked on the CDAC's sampled top plates,
+   with its kickback, the same comparator reads 0.135 LSB of a 0.143 LSB
+   offset at ff, and each CLKC edge lifts the top plates' common mode by
+   0.33 V there. The offset testbench now runs the column's own comparator
+   in situ and searches the top plates through two 5 fF bench capacitors.
+
+8.2 The search bracket read 2.01 mV against 2 mV
+   The search's last step is 2 mV at the top plates only nominally: it is a
+   charge through a bench capacitor, so its size follows the plates'
+   capacitance, and a few seeds left 2.01 mV between their opposite
+   decisions and failed a 2 mV check. The check allows 3 mV, and 5 mV of
+   overlap for a decision that remembers the one before it.
+
+8.3 An extraction that did not yet exist
+   ``signoff extract`` reads the whole configuration first and refused the
+   core's configuration while its ``extracted`` file, the finger-merged
+   netlist that the extraction itself feeds, was missing. The Makefile
+   clears that entry with ``-D`` for the extraction run.
+
+8.4 A column plan with no data at its end
+   A trial plan of the column testbench stopped at the instant of its last
+   code sample, and the last code read no data. The plan stops 25 ns after
+   its last sample.
+
+8.5 The kickback resistors' mismatch
+   The 0.35 um wide RP and RN carry the gate kick current while the latch
+   decides, so each 1 % of their mismatch moves the trip point by about
+   0.9 mV at the top plates, and the kit gives each 1.3 % (its body and
+   its two heads). That was 0.034 to 0.046 LSB of the comparator's share.
+   They are now 1.41 um wide and 42.6 um long, 0.3 %, for the same
+   10 kOhm.
+
+8.6 Reset switches with 44 mV of threshold sigma
+   The kit scales the whole threshold shift of nfet_01v8, mismatch
+   included, by factors in 1/L, 1/W and 1/(WL), 3.6 times at 0.5/0.15, so
+   the 0.5/0.15 reset switches of XA and XB had 44 mV of sigma. Their
+   turn-off edge starts the integration, and they gave 0.12 LSB alone
+   (16 seeds of mismatch on those two only). They are 1/0.3.
+
+8.7 Regular-Vt latch PMOS too slow at ss
+   With regular-Vt PMOS in the latch the integration gain rose and the
+   latch devices' share fell, but at ss, -40 C those PMOS sit below their
+   threshold at mid-rail, only the NMOS regenerate, and a decision took
+   10.8 ns of the 12.5 ns CLKC pulse in the converter testbench. The
+   latch PMOS are lvt again.
+
+8.8 Long lvt latch PMOS gave the NMOS the decision
+   lvt latch PMOS of 8/1 with a regular-Vt pair passed the difference of
+   X too weakly to the outputs, the latch NMOS decided, and the comparator's
+   share rose to 0.178 LSB. At 8/0.5 the PMOS carry it and the share is
+   0.052 LSB.
+
+8.9 A floating tail bent the DAC
+   With the regular-Vt pair the tail floated in reset at the pair's
+   threshold above the top plates, so the pair's gate load changed with
+   the plate voltage, and the CDAC's bit-weight error read 0.076 LSB at ff
+   against the 0.06 of its row. An NMOS switch now holds the tail at VSS
+   in reset, the pair is off and its load linear, and the error is
+   0.003 LSB at ff.

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {quacol_comp  StrongARM latch (PMOS input) with NOR set-reset latch} 0 -240 0 0 0.4 0.4 {}
-T {The CDAC top plates sit near 0.43 V during conversion, so the input pair is PMOS.} 0 -80 0 0 0.2 0.2 {}
-T {The tail step kicks the gates by about 0.1 V. Without RP and RN the kick reaches the top plates faster than the bottom-plate drivers can hold them, and the uneven VREF and VREFN drive turns it into a code-dependent offset of 20 mV at ss.} 0 -50 0 0 0.2 0.2 {}
+T {The CDAC top plates sit near 0.47 to 0.50 V at the MSB trial (ss to ff), so the input pair is PMOS.} 0 -80 0 0 0.2 0.2 {}
+T {Each CLKC edge kicks the gates up as the tail rises. Without RP and RN the kick reaches the top plates faster than the bottom-plate drivers can hold them, and the uneven VREF and VREFN drive turns it into a code-dependent offset of 20 mV at ss.} 0 -50 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=INP}
@@ -52,24 +52,24 @@ C {devices/lab_pin.sym} 180 120 0 0 {name=l6 lab=CLK}
 C {devices/lab_pin.sym} 220 150 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 220 120 0 1 {name=l8 lab=VSS}
 T {W 1 L 0.15 nf 1} 140 160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 300 0 0 {name=RP
-L=9.2
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 300 0 0 {name=RP
+L=42.6
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 270 0 1 {name=l9 lab=INP}
 C {devices/lab_pin.sym} 200 330 0 1 {name=l10 lab=GP}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l11 lab=VSS}
-T {10 kohm, slows the kick into the CDAC top plates} 140 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 500 0 0 {name=RN
-L=9.2
-model=res_high_po_0p35
+T {10 kohm, slows the kick into the CDAC top plates; 1.41 um wide for 0.3 % sigma, as the kick current turns each 1 % into 0.9 mV of offset} 140 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 500 0 0 {name=RN
+L=42.6
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 470 0 1 {name=l12 lab=INN}
 C {devices/lab_pin.sym} 200 530 0 1 {name=l13 lab=GN}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l14 lab=VSS}
-T {10 kohm, slows the kick into the CDAC top plates} 140 540 0 0 0.15 0.15 {}
+T {10 kohm, slows the kick into the CDAC top plates; 1.41 um wide for 0.3 % sigma, as the kick current turns each 1 % into 0.9 mV of offset} 140 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MT
 L=0.15
 W=8
@@ -89,10 +89,10 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l16 lab=CLKB}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l17 lab=TAIL}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l18 lab=VDD}
 T {W 8 L 0.15 nf 2, IF 12, tail switch, 235 uA peak, 0.1 V drop} 440 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=M1
-L=1
-W=24
-nf=6
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MRT
+L=0.15
+W=1
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -100,18 +100,37 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l107 lab=TAIL}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l108 lab=CLKB}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l109 lab=VSS}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l110 lab=VSS}
+T {W 1 L 0.15 nf 1, holds TAIL at VSS in reset, so the pair is off and its gate load on the top plates stays linear (a floating tail left the pair at threshold and put 0.08 LSB of weight error at ff)} 740 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M1
+L=0.35
+W=68
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 170 0 1 {name=l19 lab=TAIL}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l20 lab=GP}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l21 lab=XA}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l22 lab=VDD}
-T {W 24 L 1 nf 6, IF 9 at evaluation start, input pair, 24 um2 for offset} 340 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=M2
-L=1
-W=24
-nf=6
+T {W 68 L 0.35 nf 8, input pair, regular Vt: IF 0.3 (tt) to 1.3 (ff) in the first ns of evaluation, gm/ID 16 /V, saturated until X passes 1.5 V; 24 um2 for 1.2 mV sigma (the lvt pfet matches 1.9 times worse)} 340 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M2
+L=0.35
+W=68
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -119,18 +138,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 170 0 1 {name=l23 lab=TAIL}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l24 lab=GN}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l25 lab=XB}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l26 lab=VDD}
-T {W 24 L 1 nf 6, IF 9 at evaluation start, input pair, 24 um2 for offset} 540 240 0 0 0.15 0.15 {}
+T {W 68 L 0.35 nf 8, input pair, regular Vt: IF 0.3 (tt) to 1.3 (ff) in the first ns of evaluation, gm/ID 16 /V, saturated until X passes 1.5 V; 24 um2 for 1.2 mV sigma (the lvt pfet matches 1.9 times worse)} 540 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=M3
 L=0.5
-W=4
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -145,11 +164,11 @@ C {devices/lab_pin.sym} 420 370 0 1 {name=l27 lab=XA}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l28 lab=OB}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l29 lab=OA}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l30 lab=VDD}
-T {W 4 L 0.5 nf 1, latch PMOS, lvt: regenerates once X passes 0.6 V, 2 um2 for offset} 340 440 0 0 0.15 0.15 {}
+T {W 8 L 0.5 nf 2, latch PMOS, lvt: regenerates at ss once X passes 0.6 V (regular-Vt pfets took 9 to 11 ns there), 4 um2 for offset} 340 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=M4
 L=0.5
-W=4
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -164,11 +183,11 @@ C {devices/lab_pin.sym} 620 370 0 1 {name=l31 lab=XB}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l32 lab=OA}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l33 lab=OB}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l34 lab=VDD}
-T {W 4 L 0.5 nf 1, latch PMOS, lvt: regenerates once X passes 0.6 V, 2 um2 for offset} 540 440 0 0 0.15 0.15 {}
+T {W 8 L 0.5 nf 2, latch PMOS, lvt: regenerates at ss once X passes 0.6 V (regular-Vt pfets took 9 to 11 ns there), 4 um2 for offset} 540 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M5
-L=0.3
-W=2
-nf=1
+L=0.5
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -183,11 +202,11 @@ C {devices/lab_pin.sym} 420 570 0 1 {name=l35 lab=OA}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l36 lab=OB}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l38 lab=VSS}
-T {W 2 L 0.3 nf 1, latch NMOS, 0.6 um2 for offset} 340 640 0 0 0.15 0.15 {}
+T {W 4 L 0.5 nf 2, latch NMOS, 2 um2 for offset} 340 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M6
-L=0.3
-W=2
-nf=1
+L=0.5
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -202,10 +221,10 @@ C {devices/lab_pin.sym} 620 570 0 1 {name=l39 lab=OB}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l40 lab=OA}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l42 lab=VSS}
-T {W 2 L 0.3 nf 1, latch NMOS, 0.6 um2 for offset} 540 640 0 0 0.15 0.15 {}
+T {W 4 L 0.5 nf 2, latch NMOS, 2 um2 for offset} 540 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MR1
-L=0.15
-W=0.5
+L=0.3
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -221,10 +240,10 @@ C {devices/lab_pin.sym} 820 370 0 1 {name=l43 lab=XA}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l44 lab=CLKB}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l45 lab=VSS}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l46 lab=VSS}
-T {W 0.5 L 0.15 nf 1, reset to VSS within the low phase} 740 440 0 0 0.15 0.15 {}
+T {W 1 L 0.3 nf 1, reset of X to VSS; its turn-off edge starts the integration, and the kit scales this model's whole threshold shift with 1/L and 1/W (0.5/0.15 had 44 mV sigma, 0.12 LSB)} 740 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 400 0 0 {name=MR2
-L=0.15
-W=0.5
+L=0.3
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -240,7 +259,7 @@ C {devices/lab_pin.sym} 980 370 0 1 {name=l47 lab=XB}
 C {devices/lab_pin.sym} 940 400 0 0 {name=l48 lab=CLKB}
 C {devices/lab_pin.sym} 980 430 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 980 400 0 1 {name=l50 lab=VSS}
-T {W 0.5 L 0.15 nf 1, reset to VSS within the low phase} 900 440 0 0 0.15 0.15 {}
+T {W 1 L 0.3 nf 1, reset of X to VSS; its turn-off edge starts the integration, and the kit scales this model's whole threshold shift with 1/L and 1/W (0.5/0.15 had 44 mV sigma, 0.12 LSB)} 900 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 400 0 0 {name=MR3
 L=0.15
 W=0.5
