@@ -73,7 +73,7 @@ quacol_bias    xschem         cascode mirrors and output-branch replica
 quacol_core    SPICE, drawn   OTA, CMFB and bias
 quacol_amp     SPICE          core, 2 x 17 Cu feedback, reset switches
 quacol_cdac    xschem         5-bit differential binary CDAC, bottom-plate sampling
-quacol_comp    xschem         StrongARM comparator with NOR latch
+quacol_comp    xschem         StrongARM, regular-Vt PMOS pair, NOR latch
 quacol_column  SPICE          array, amplifier, CDAC and comparator
 quacol_sar     SystemVerilog  phases, SAR register, code and valid
 =============  =============  =====================================================
@@ -197,14 +197,21 @@ Each row below gives the limit, the worst figure over the corners with its
 corner, the figure at tt, the range over the corners and the source. Rows
 marked "own row" are the project's additions to the specification, and
 stretch rows gate nothing. In every testbench that holds the charge-amplifier
-core, the core is simulated from its extracted layout (capacitance only) and
-the other blocks from their schematics with junction areas and estimated wire
-loads, so the source reads "extracted core". The sign-off command marks these
+core, the core is simulated from its extracted layout (capacitance only,
+parallel fingers merged) and the other blocks from their schematics with
+junction areas and estimated wire loads, so the source reads "extracted
+core". The sign-off command marks these
 rows "met on the schematic", because it names a row so whenever any block of
 its testbench is a schematic. The converter testbench holds no core and
 comes from schematics alone. The noise row is an estimate from .noise,
 because ngspice has no periodic noise analysis. The offset row is the sigma
-of 40 mismatch seeds at ss and ff.
+of 40 mismatch seeds at ss and ff, with the column's own comparator clocked
+by CLKC on the CDAC's sampled top plates, its kickback included. In the
+sign-off run of commit affc4bd the comparator's share of it is 0.061 LSB at
+ff and 0.050 LSB at ss, the amplifier's 0.050 and 0.053 LSB, the one-LSB DAC
+step reaches the top plates scaled by a = 0.768 to 0.775 at ff and 0.821 to
+0.828 at ss, and the top plates sit at 0.491 to 0.503 V (ff) and 0.463 to
+0.475 V (ss) before the MSB trial.
 
 .. include:: characteristics.rst
 

@@ -431,9 +431,12 @@ output's centre.
 -----------
 
 The table below gives the time of each testbench in the clean-clone CI run
-at commit a18deec, from the times of its run files, with eight one-thread
-runs on eight cores, against the budget of one run in the plan. The whole run
-took 166.2 CPU minutes (164.3 user and 1.8 system) and 21.9 min on 8 cores.
+at commit affc4bd, from the times of its run files, with the two
+configurations side by side on eight cores, against the budget of one run in
+the plan (architecture, section 4). The whole run took 187.7 CPU minutes
+(185.8 user and 1.9 system) and 26.6 min on 8 cores: within the 30 minutes,
+but over the 160 CPU minutes of the plan. Every testbench of the table is a
+single-thread ngspice run apart from the flow.
 
 .. list-table::
    :header-rows: 1
@@ -446,58 +449,58 @@ took 166.2 CPU minutes (164.3 user and 1.8 system) and 21.9 min on 8 cores.
      - Total (CPU-min)
    * - column
      - 5
-     - 840
-     - 688
-     - 360
-     - 57.4
+     - 908
+     - 761
+     - 480
+     - 63.4
    * - offset
      - 80
      -
-     - 30
-     - 40
-     - 40.1
+     - 31.6
+     - 22
+     - 42.2
    * - model (block runs, 17 transistor frames, Icarus)
      - 5
-     - 294
-     - 297
-     - 240
-     - 24.7
-   * - startup
-     - 5
-     - 194
-     - 198
-     - 180
-     - 16.5
+     - 370
+     - 374
+     - 300
+     - 31.1
    * - converter
      - 5
-     - 141
-     - 145
-     -
-     - 12.1
+     - 230
+     - 257
+     - 150
+     - 21.4
    * - ripple
      - 5
-     - 111
-     - 116
-     - 360
-     - 9.6
+     - 130
+     - 144
+     - 150
+     - 12.0
+   * - startup
+     - 5
+     - 149
+     - 136
+     - 90
+     - 11.3
    * - settling
      - 5
-     - 37
-     - 44
-     - 40
-     - 3.7
+     - 54
+     - 53
+     - 60
+     - 4.4
    * - flow (two OpenROAD threads)
      - 1
-     - 71
-     - 71
-     - 600
-     - 1.2
+     - 91
+     - 91
+     - 120
+     - 1.5
    * - ota_ac, noise, cdac, core_ac
      - 20
-     - 10
-     - 3
-     - 40
-     - 0.7
+     - 15
+     - 7
+     - 20
+     - 2.2
    * - logic
      - 1
      - under 1
@@ -505,18 +508,53 @@ took 166.2 CPU minutes (164.3 user and 1.8 system) and 21.9 min on 8 cores.
      - 60
      - 0.0
    * - faults (charge_gain, cdac_weights, logic_bench, layout)
-     - 12
+     - 10
      -
      -
      -
-     - 0.3
+     - 0.4
 
-The column testbench is still over its budget of one run, about 1.9 times at
-the mean, and the model testbench about 1.2 times, but the whole run stays
-within the plan's 200 CPU minutes and 30 minutes on 8 cores. The model
-testbench spends about 270 s of its time on the 17 transistor frames and
-17 s on its four block runs. The transient runs of the column, offset,
-model, start-up and converter testbenches make up about 90 % of the time.
+The run is over its total by 28 CPU minutes, and the column, offset, model,
+converter and start-up testbenches are over their budgets of one run. Part
+of that is this machine: the converter testbench, whose deck, CDAC and SAR
+control have not changed since commit a18deec, took 220 s at tt alone with
+the comparator of that commit, against 141 s in the CI run at a18deec, so
+this machine runs these decks about 1.56 times slower than the one that
+measured a18deec (166.2 CPU minutes there). The redesigned comparator does
+not slow them: with it the same converter run took 200 s. The column
+testbench took 902 s at tt alone, 908 s in CI, so the figures are not
+inflated by the eight runs sharing the machine.
+
+Three cuts were tried on the offset testbench, which runs 80 times, and
+none is kept:
+
+- starting the frame after three CMFB refresh pulses instead of six left the
+  output common mode moving 40 to 43 mV a cycle at the end of the reset, so
+  the testbench's own check failed, and the run took as long;
+- a print step of 2.5 ns instead of 1 ns changed no figure and saved no
+  time, because the clock edges set the time steps;
+- the default reltol up to 5 ns before the first CLKC edge and 2e-4 after
+  it halved some runs but moved one seed's trip by a whole search step
+  (-0.051 to -0.101 LSB), so the accuracy of the frame matters to the
+  decisions.
+
+The testbenches that hold the SAR control run with trtol 1, because
+ngspice lowers the truncation-error tolerance from 7 to 1 in any deck with
+XSPICE devices. ``set xtrtol=7`` puts back the default of the analog-only
+decks and cut the column testbench at tt from 902 s to 575 s and the
+converter from 200 s to 162 s (runs alone), and settling and start-up from
+54 s and 149 s in CI to 38 s and 114 s, but the column then read k = 1 and 7 as 3 and 13 (a code
+error of 0.625 LSB), and the converter lost its 15/16 transition and some
+decisions. With ``xtrtol=3`` the converter kept its figures (-0.5 mV,
+1.90 ns) at 170 s. The decks keep ngspice's trtol of 1, and the column
+testbench was not run with 3.
+
+KLU in the converter testbench did not help: a run at tt with it had used
+more CPU than the whole default run when it was stopped.
+
+The total is not met and stays open with the figures above. The largest
+part is the column testbench, 63 CPU minutes against 40, which the next
+cut has to address.
 
 7. Model, logic and flow
 ------------------------
@@ -600,3 +638,267 @@ change in finding 15, which was reviewed as a change to the plan.
 
 The corner crossings of section 5 were run again after the timing change of
 finding 15, and every row that their testbenches carry was met.
+
+8. Offset in situ and the comparator redesign
+---------------------------------------------
+
+The table below holds findings 21 and 22 of the review of the plan for
+drawing the comparator, the CDAC and the feedback network. Findings 23 to
+25 belong to the drawing of those blocks and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 24 42
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 21
+     - The CPU target was below the run of the day before anything more
+       was drawn: 166.2 CPU minutes at a18deec, 176.8 on another machine at
+       63981dd, against one total of 160
+     - blocker
+     - the core is simulated from a finger-merged copy of its extraction
+       (``layout/merge_fingers.py``, every capacitance kept), the start-up
+       testbench simulates 1750 ns instead of its former length, the offset
+       testbench runs six decisions a seed, and ``make signoff`` runs the
+       core configuration beside the models configuration
+     - clean-clone CI run at commit affc4bd with every testbench's time
+       (section 6): 187.7 CPU minutes and 26.6 min on 8 cores, over the 160
+       CPU minutes; this machine runs the unchanged converter deck 1.56
+       times slower than the one that measured a18deec. Not met, and open
+   * - 22
+     - The offset testbench searched a second comparator through a stiff
+       source with the column comparator unclocked, so the kickback into the
+       CDAC's top plates and its mismatch were never seen, and the
+       converter with mismatch placed the 15/16 transition with a sigma of
+       0.177 LSB at ff
+     - major
+     - the offset testbench clocks the column's own comparator on the
+       sampled top plates and searches them through two 5 fF bench
+       capacitors (Design failures, 8.1), and the comparator is redesigned
+       for its in-situ share (8.1 and 8.2 below)
+     - CI run at commit affc4bd, offset testbench with the redesigned
+       comparator, 40 seeds: offset sigma 0.081 LSB at ff and 0.072 LSB at
+       ss against the 0.2 of the row, of which the comparator's share is
+       0.061 and 0.050 LSB, a 0.768 to 0.775 (ff) and 0.821 to 0.828 (ss),
+       MSB common mode 0.491 to 0.503 V (ff) and 0.463 to 0.475 V (ss). The
+       converter testbench, which holds the comparator, reads no code error
+       and the 15/16 transition within 0.5 mV at every corner. The testbench
+       is run again once the comparator is drawn
+
+8.1 What sets the comparator's share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The in-situ offset testbench gave the comparator drawn from the first
+review 0.135 LSB of a 0.143 LSB offset sigma at ff (40 seeds, commit
+e9d7770). Its parts were found from single runs of the seed-1 deck of that
+testbench at ff with mismatch off, the search refined to 0.25 mV (nine
+decisions), and a DC source of 5 to 40 mV, of both signs, in series with
+one gate at a time, or one kickback resistor 5 % longer and shorter. A
+device's share is its sensitivity times the kit's threshold sigma, the
+model's matching constant over sqrt(W L), times the geometry factor by
+which the kit scales the whole threshold shift of nfet_01v8, times sqrt(2)
+for the matched pair. The resistor's sigma is that of its body and its two
+heads in the kit's model. These runs were made on a copy of the deck
+outside the project, and no make target repeats them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device pair
+     - Before: size (um)
+     - Sigma each
+     - Share (LSB)
+     - After: size (um)
+     - Sigma each
+     - Share (LSB)
+   * - input pair M1, M2
+     - lvt 24/1
+     - 2.22 mV
+     - 0.068
+     - regular Vt 68/0.35
+     - 1.20 mV
+     - 0.043
+   * - latch PMOS M3, M4
+     - lvt 4/0.5
+     - 7.70 mV
+     - 0.074
+     - lvt 8/0.5
+     - 5.45 mV
+     - 0.030
+   * - latch NMOS M5, M6
+     - 2/0.3
+     - 6.20 mV
+     - 0.107
+     - 4/0.5
+     - 2.80 mV
+     - 0.010
+   * - reset of XA, XB (MR1, MR2)
+     - 0.5/0.15
+     - 44.2 mV
+     - 0.121
+     - 1/0.3
+     - 10.6 mV
+     - 0.000
+   * - reset of OA, OB (MR3, MR4)
+     - 0.5/0.15
+     - 44.2 mV
+     - 0.005
+     - 0.5/0.15
+     - 44.2 mV
+     - 0.000
+   * - kickback resistors RP, RN
+     - 0.35 x 9.2
+     - 1.27 %
+     - 0.034
+     - 1.41 x 42.6
+     - 0.28 %
+     - 0.013
+   * - sum of squares
+     -
+     -
+     - 0.193
+     -
+     -
+     - 0.055
+   * - 40 seeds at ff
+     -
+     -
+     - 0.135
+     -
+     -
+     - 0.052
+
+For the final comparator the linear sum and the 40 seeds agree; for the
+first one the sum reads 40 % high, so only its ranking was used: the
+reset switches of XA and XB and the latch devices set the share, not the
+input pair. Mismatch on MR1 and MR2 alone gave 0.115 LSB over 16 seeds.
+Four causes stand out.
+
+- The lvt PMOS matches 1.9 times worse than the regular-Vt PMOS in the
+  kit's model (10.89 against 5.856 mV um), in the pair and in the latch.
+- The integration gain before the latch takes over is the pair's gm/ID
+  times the swing of XA and XB that turns the latch PMOS on. The lvt pair
+  leaves saturation once X passes about 0.95 V (its gate near 0.5 V plus
+  its threshold), while a regular-Vt pair stays saturated until X passes
+  about 1.5 V, so the
+  latch devices' sensitivities fall three to ten times behind it.
+- The kit scales the whole threshold shift of nfet_01v8, mismatch
+  included, by (0.008 * 8 / L + 0.992) (0.035 * 7 / W + 0.965)
+  (0.001 * 56 / (W L) + 0.999), 3.6 times for the 0.5/0.15 reset switches.
+  Their turn-off edge starts the integration.
+- The gate kick current flows through RP and RN while the latch decides,
+  so each 1 % of their mismatch moves the trip by about 0.9 mV at the top
+  plates.
+
+8.2 Attempts
+~~~~~~~~~~~~
+
+Each attempt ran the offset testbench at ff over 40 seeds, on a copy of
+``signoff/quacol.toml`` that takes the attempt's comparator netlist, at
+commit e9d7770. The decision time is the converter testbench's largest
+time from a CLKC edge to a latch split of half the supply over its 235
+decisions at ss, within the 12.5 ns of the CLKC pulse. a is the one-LSB
+DAC step at the top plates over its ideal size, and the common mode is that
+of the top plates before the MSB trial's CLKC edge; both are given as the
+range over the seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 10 9 9 9 13
+
+   * - No.
+     - Comparator
+     - a
+     - MSB common mode (V)
+     - Comparator share (LSB)
+     - Offset sigma (LSB)
+     - Decision at ss (ns)
+     - Result
+   * - 0
+     - first review: lvt pair 24/1, lvt latch PMOS 4/0.5, latch NMOS
+       2/0.3, reset switches 0.5/0.15, 0.35 um resistors
+     - 0.805 to 0.812
+     - 0.474 to 0.486
+     - 0.135
+     - 0.143
+     - 1.19
+     - share over 0.08
+   * - 1
+     - regular-Vt pair and latch PMOS, sizes as before
+     - 0.769 to 0.777
+     - 0.477 to 0.490
+     - 0.098
+     - 0.111
+     - 10.76
+     - share over 0.08; the latch barely regenerates at ss (Design
+       failures, 8.7)
+   * - 2
+     - as 1, resistors 1.41 um wide and 42.6 um long
+     - 0.758 to 0.765
+     - 0.483 to 0.495
+     - 0.079
+     - 0.095
+     - 11.04
+     - share met, decision time 88 % of the pulse
+   * - 3
+     - regular-Vt pair 48/0.5, lvt latch PMOS 8/1, latch NMOS 4/0.3,
+       reset switches 1/0.15, wide resistors
+     - 0.760 to 0.767
+     - 0.484 to 0.496
+     - 0.178
+     - 0.192
+     - 4.51
+     - the latch NMOS decide (Design failures, 8.8)
+   * - 4
+     - regular-Vt pair 68/0.35, lvt latch PMOS 8/0.5, latch NMOS 4/0.5,
+       reset switches 1/0.3, wide resistors
+     - 0.743 to 0.750
+     - 0.493 to 0.505
+     - 0.052
+     - 0.073
+     - 3.16
+     - share met; the CDAC's bit-weight error 0.076 LSB at ff against
+       its 0.06 (Design failures, 8.9)
+   * - 5
+     - as 4, with the tail held at VSS in reset (MRT, 1/0.15)
+     - 0.768 to 0.775
+     - 0.491 to 0.503
+     - 0.052
+     - 0.074
+     - 3.72
+     - kept: share met, bit-weight error 0.003 LSB at ff
+
+Attempt 5 is the comparator of ``xschem/quacol_comp.sch``. Its input pair
+sits at IF 0.3 at tt and 1.3 at ff over the first nanosecond of
+evaluation, gm/ID 16 /V at tt (a 400 fF load standing in for each top
+plate). The kickback is smaller as well: in the seed-1 deck at ff with
+mismatch off, each CLKC edge lifts the top plates' common mode by 0.23 V,
+against 0.33 V with the first comparator (0.21 V in attempt 4), as the
+regular-Vt pair forms less channel charge at the same gate voltage. The
+wider pair, whose overlap capacitance grows with W, and the wider resistors
+lower a from 0.81 to 0.77, which the share at the ADC input includes.
+
+In the CI run at commit affc4bd the redesigned comparator's share reads
+0.061 LSB at ff and 0.050 LSB at ss. Its schematic orders the devices
+differently from the attempt's netlist, in which the tail switch was added
+last, so each seed draws other mismatch values, and 40 seeds leave a sigma
+uncertain by about 11 %. The converter testbench's longest decision is
+1.93 ns at tt, 3.72 ns at ss and 4.81 ns at sf, within the 12.5 ns CLKC
+pulse. The bit-weight error of the CDAC with this comparator on its top
+plates is 0.0018 to 0.0029 LSB over the corners.
+
+One change in the codes comes with the comparator. k = 0, 8 and 16 sit on
+code edges by the plan, the outer two with the amplifier's output 1.3 mV
+beyond them. With the first comparator the column read 0 and 31 for k = 0
+and 16 at every corner; with the redesigned one it reads 1 and 30 at every
+corner but sf, so the 0/1 and 30/31 transitions lie more than 1.3 mV
+further out than their ideal levels, while the 15/16 transition stays within
+0.5 mV.
+The largest code error stays 0.5 LSB, and the model, whose comparator has
+one offset for every decision, now differs from the transistor frames by one
+code at every corner, within the model row's 1 LSB. Why the outer decisions
+move was not run down in this step.

@@ -422,3 +422,11 @@ kept with its cause and the fix, so that the same mistake is not made twice.
    against the 0.06 of its row. An NMOS switch now holds the tail at VSS
    in reset, the pair is off and its load linear, and the error is
    0.003 LSB at ff.
+
+8.10 Codes wrong with the analog truncation tolerance
+   ngspice lowers trtol from 7 to 1 in every deck that holds XSPICE
+   devices, so the column, converter, settling and start-up testbenches
+   take more time steps than the analog-only decks. Restoring 7 with
+   ``set xtrtol=7`` made the column testbench 36 % faster at tt, but it read
+   k = 1 and 7 as 3 and 13, and the converter testbench lost its 15/16
+   transition. The decks keep trtol 1.

@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 420 370 0 1 {name=l27 lab=XA}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l28 lab=OB}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l29 lab=OA}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l30 lab=VDD}
-T {W 8 L 0.5 nf 2, latch PMOS, lvt: regenerates at ss once X passes 0.6 V (regular-Vt pfets took 9 to 11 ns there), 4 um2 for offset} 340 440 0 0 0.15 0.15 {}
+T {W 8 L 0.5 nf 2, latch PMOS, lvt: regenerates at ss once X passes 0.6 V (regular-Vt pfets took 8 to 11 ns there), 4 um2 for offset} 340 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=M4
 L=0.5
 W=8
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 620 370 0 1 {name=l31 lab=XB}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l32 lab=OA}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l33 lab=OB}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l34 lab=VDD}
-T {W 8 L 0.5 nf 2, latch PMOS, lvt: regenerates at ss once X passes 0.6 V (regular-Vt pfets took 9 to 11 ns there), 4 um2 for offset} 540 440 0 0 0.15 0.15 {}
+T {W 8 L 0.5 nf 2, latch PMOS, lvt: regenerates at ss once X passes 0.6 V (regular-Vt pfets took 8 to 11 ns there), 4 um2 for offset} 540 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M5
 L=0.5
 W=4
