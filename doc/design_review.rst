@@ -692,18 +692,18 @@ drawing the comparator, the CDAC and the feedback network. Findings 23 to
 8.1 What sets the comparator's share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The in-situ offset testbench gave the comparator drawn from the first
-review 0.135 LSB of a 0.143 LSB offset sigma at ff (40 seeds, commit
-e9d7770). Its parts were found from single runs of the seed-1 deck of that
-testbench at ff with mismatch off, the search refined to 0.25 mV (nine
-decisions), and a DC source of 5 to 40 mV, of both signs, in series with
-one gate at a time, or one kickback resistor 5 % longer and shorter. A
-device's share is its sensitivity times the kit's threshold sigma, the
-model's matching constant over sqrt(W L), times the geometry factor by
-which the kit scales the whole threshold shift of nfet_01v8, times sqrt(2)
-for the matched pair. The resistor's sigma is that of its body and its two
-heads in the kit's model. These runs were made on a copy of the deck
-outside the project, and no make target repeats them.
+The in-situ offset testbench gave the comparator of the first review
+0.135 LSB of a 0.143 LSB offset sigma at ff (40 seeds, commit e9d7770). Its
+parts were found from single runs of the seed-1 deck of that testbench at
+ff with mismatch off, the search refined to 0.25 mV (nine decisions), and a
+DC source of 5 to 40 mV, of both signs, in series with one gate at a time,
+or one kickback resistor 5 % longer and shorter. A device's share is its
+sensitivity times the kit's threshold sigma, the model's matching constant
+over sqrt(W L), times the geometry factor by which the kit scales the whole
+threshold shift of nfet_01v8, times sqrt(2) for the matched pair. The
+resistor's sigma is that of its body and its contact head in the kit's
+model. These runs were made on a copy of the deck outside the project, and
+no make target repeats them.
 
 .. list-table::
    :header-rows: 1

@@ -391,7 +391,7 @@ kept with its cause and the fix, so that the same mistake is not made twice.
    The 0.35 um wide RP and RN carry the gate kick current while the latch
    decides, so each 1 % of their mismatch moves the trip point by about
    0.9 mV at the top plates, and the kit gives each 1.3 % (its body and
-   its two heads). That was 0.034 to 0.046 LSB of the comparator's share.
+   its contact head). That was 0.034 to 0.046 LSB of the comparator's share.
    They are now 1.41 um wide and 42.6 um long, 0.3 %, for the same
    10 kOhm.
 
