@@ -67,7 +67,6 @@ rwl13 wl13_source wl13 {rsource}
 rwl14 wl14_source wl14 {rsource}
 rwl15 wl15_source wl15 {rsource}
 
-
 * k = 12 from the third frame on, six rise and six fall cells
 * (benches/startup_post.py, K)
 vact_on act_on_source 0 {vdd}
