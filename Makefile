@@ -50,32 +50,30 @@ build/sar/quacol_sar.vvp: rtl/quacol_sar.sv
 	iverilog -g2012 -s quacol_sar -o $@ $<
 
 # ---------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # ---------------------------------------------------------------------------
-# The script writes build/gds/quacol_core.gds. Its LVS compares against
-# spice/quacol_core.spice and the leaf netlists above, which the netlist
-# rule remakes whenever a leaf changes.
+# layout/CELL.tcl writes build/gds/CELL.gds. Its LVS compares against the
+# netlists above, which the netlist rule remakes whenever a leaf changes.
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := quacol_core quacol_comp quacol_cdac quacol_feedback
 
-layout: build/gds/quacol_core.gds
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/quacol_core.gds: layout/quacol_core.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/gds
 	rm -f $@
-	$(MAGIC) layout/quacol_core.tcl > build/gds/quacol_core.log 2>&1 || \
-	    { tail -20 build/gds/quacol_core.log; exit 1; }
-	@test -s $@ || { tail -20 build/gds/quacol_core.log; exit 1; }
+	$(MAGIC) $< > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
 
 # ---------------------------------------------------------------------------
-# Extractions of the drawn cells, parallel fingers merged
+# Extractions of the drawn blocks, parallel fingers merged
 # ---------------------------------------------------------------------------
-# Each drawn cell CELL has its own configuration signoff/CELL.toml, whose
+# Each drawn block CELL has its own configuration signoff/CELL.toml, whose
 # entry CELL_merged names the merged netlist. signoff refuses a configuration
 # whose extracted netlist is missing, so Magic's netlist is taken with that
 # entry cleared.
 
-DRAWN  := quacol_core
 MERGED := $(DRAWN:%=build/extracted/%.merged.spice)
 
 extracted: $(MERGED)
