@@ -69,12 +69,14 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 # ---------------------------------------------------------------------------
 # Extractions of the drawn blocks, parallel fingers merged
 # ---------------------------------------------------------------------------
-# Each drawn block CELL has its own configuration signoff/CELL.toml, whose
-# entry CELL_merged names the merged netlist. signoff refuses a configuration
-# whose extracted netlist is missing, so Magic's netlist is taken with that
-# entry cleared.
+# Each drawn block CELL with fingers has its own configuration
+# signoff/CELL.toml, whose entry CELL_merged names the merged netlist.
+# signoff refuses a configuration whose extracted netlist is missing, so
+# Magic's netlist is taken with that entry cleared. The CDAC and the feedback
+# network draw every device as one finger and are simulated from signoff's
+# own extraction.
 
-MERGED := $(DRAWN:%=build/extracted/%.merged.spice)
+MERGED := $(addprefix build/extracted/,$(addsuffix .merged.spice,quacol_core quacol_comp))
 
 extracted: $(MERGED)
 
