@@ -181,7 +181,7 @@ def amp_small_signal(text):
 
 
 # ---------------------------------------------------------------------------
-# CDAC testbench figures
+# Testbench figures
 # ---------------------------------------------------------------------------
 
 def cdac_figures(folder, vdd, vref):
@@ -192,11 +192,20 @@ def cdac_figures(folder, vdd, vref):
     return figures
 
 
+def comp_figures(folder, vdd, vref):
+    results = comparator_offset(read_wrdata(folder / "comp_offset.dat", COMP_COLUMNS), vdd)
+    return {"comp_offset_mv": 1e3 * results["comp_offset"],
+            "comp_hysteresis_mv": 1e3 * results["comp_hysteresis"]}
+
+
+MODES = {"cdac": cdac_figures, "comp": comp_figures}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv != ["cdac"]:
-        sys.exit("usage: python3 -m benches.model_blocks cdac")
-    run_post("model_blocks", cdac_figures)
+    if len(argv) != 1 or argv[0] not in MODES:
+        sys.exit(f"usage: python3 -m benches.model_blocks {'|'.join(MODES)}")
+    run_post("model_blocks", MODES[argv[0]])
 
 
 if __name__ == "__main__":

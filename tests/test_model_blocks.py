@@ -241,6 +241,63 @@ def test_comparator_unresolved_output_fails():
         blocks.comparator_offset(waves, VDD)
 
 
+def write_comparator_dat(folder, waves):
+    """comp_offset.dat as the testbench's wrdata writes it: time in s before each vector."""
+    rows = []
+    for i, t in enumerate(waves["time"]):
+        fields = []
+        for name in ["vinput", "decision", "clk"]:
+            fields += [f"{t * 1e-9:.9e}", f"{waves[name][i]:.9e}"]
+        rows.append(" ".join(fields))
+    (folder / "comp_offset.dat").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("trip, hysteresis", [(0.0031, 0.001), (-0.0047, 0.0)])
+def test_comp_figures_in_millivolts(tmp_path, trip, hysteresis):
+    write_comparator_dat(tmp_path, comparator_waves(trip, hysteresis=hysteresis))
+    figures = blocks.comp_figures(tmp_path, VDD, VREF)
+    assert set(figures) == {"comp_offset_mv", "comp_hysteresis_mv"}
+    assert figures["comp_offset_mv"] == pytest.approx(1e3 * trip, abs=0.13)
+    assert figures["comp_hysteresis_mv"] == pytest.approx(1e3 * hysteresis, abs=0.26)
+
+
+def test_comp_figures_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        blocks.comp_figures(tmp_path, VDD, VREF)
+
+
+def test_comp_figures_garbled_file_fails(tmp_path):
+    write_comparator_dat(tmp_path, comparator_waves(0.002))
+    path = tmp_path / "comp_offset.dat"
+    lines = path.read_text().splitlines()
+    lines[10] = " ".join(lines[10].split()[:4])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="columns"):
+        blocks.comp_figures(tmp_path, VDD, VREF)
+
+
+def test_main_comp_prints_the_figures(tmp_path, monkeypatch, capsys):
+    write_comparator_dat(tmp_path, comparator_waves(-0.0021, hysteresis=0.0005))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    blocks.main(["comp"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["comp_offset_mv"]) == pytest.approx(-2.1, abs=0.13)
+    assert float(printed["comp_hysteresis_mv"]) == pytest.approx(0.5, abs=0.26)
+
+
+def test_main_comp_without_waves_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="comp_offset.dat"):
+        blocks.main(["comp"])
+
+
+@pytest.mark.parametrize("argv", [[], ["offset"], ["comp", "cdac"]])
+def test_main_unknown_mode_fails(argv):
+    with pytest.raises(SystemExit, match="usage"):
+        blocks.main(argv)
+
+
 # ---------------------------------------------------------------------------
 # Output offset
 # ---------------------------------------------------------------------------
