@@ -573,3 +573,15 @@ value=1f}
 C {devices/lab_pin.sym} 2320 360 0 1 {name=l119 lab=BOTC}
 C {devices/lab_pin.sym} 2320 420 0 1 {name=l120 lab=VSS}
 T {wire load estimate, bottom plate} 2260 430 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2320 520 0 0 {name=CEP
+m=1
+value=1.04f}
+C {devices/lab_pin.sym} 2320 490 0 1 {name=l121 lab=TOPP}
+C {devices/lab_pin.sym} 2320 550 0 1 {name=l122 lab=BOTP}
+T {plate edge estimate, as extracted on a drawn 3 x 3 unit} 2260 560 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2320 650 0 0 {name=CEC
+m=1
+value=1.04f}
+C {devices/lab_pin.sym} 2320 620 0 1 {name=l123 lab=TOPC}
+C {devices/lab_pin.sym} 2320 680 0 1 {name=l124 lab=BOTC}
+T {plate edge estimate, as extracted on a drawn 3 x 3 unit} 2260 690 0 0 0.15 0.15 {}
