@@ -12,7 +12,10 @@ quacol column testbench
 * ---------------------------------------------------------------------------
 * Options
 * ---------------------------------------------------------------------------
-.option method=trap klu
+* Device bypass skips the static cells between events and cuts the run by a
+* third. It moves analog levels by up to about 0.1 %, so it is kept to the
+* testbenches that read codes, never those that measure millivolts.
+.option method=trap klu bypass=1
 
 * ---------------------------------------------------------------------------
 * Sources
@@ -87,16 +90,16 @@ xcolumn vdd_column 0 vref vrefn ibias
 * ---------------------------------------------------------------------------
 * Measures
 * ---------------------------------------------------------------------------
-* Power is taken over the transfer frames (3062.5 to 6662.5 ns), and the
+* Power is taken over the transfer frames (2262.5 to 5862.5 ns), and the
 * codes are left in column.dat for benches/column_post.py.
 
 .control
 set num_threads=1
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(eval) i(vcolumn) i(vreference)
-tran 1n 6800n
+tran 1n 6000n
 
-meas tran qcolumn integ i(vcolumn) from=3062.5n to=6662.5n
-meas tran qreference integ i(vreference) from=3062.5n to=6662.5n
+meas tran qcolumn integ i(vcolumn) from=2262.5n to=5862.5n
+meas tran qreference integ i(vreference) from=2262.5n to=5862.5n
 let power_mw = 1e3 * (qcolumn * @vsupply[dc] - qreference * @vreference[dc]) / 3600n
 echo "power_mw = $&power_mw"
 

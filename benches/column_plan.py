@@ -15,11 +15,19 @@ FIRST_FRAME_NS = 662.5       # first frame after release, on a rising clock edge
 EVAL_DELAY_NS = 12.5         # EVAL rises half a cycle into its frame
 WARMUP_FRAMES = 4            # frames whose code must not be flagged valid
 CODE_SAMPLE_NS = 300.0       # code of a frame, read after its EVAL rising edge
-STOP_NS = 6800.0             # transient stop time of benches/column.sp
+STOP_NS = 6000.0             # transient stop time of benches/column.sp
 
 # Written patterns
 READ_PATTERN = 0xA5C3
 ALL_ONES = 0xFFFF
+
+# Cells read back together, two rise and two fall cells a frame. The last
+# group holds only 1s, so that no rewrite falls into the transfer frames,
+# and no group holds more than three 0s, the rewrites that fit one reset
+# phase.
+READ_GROUPS = [(2, 3, 8, 9), (4, 5, 10, 11), (0, 1, 12, 14), (6, 7, 13, 15)]
+REWRITE_START_NS = 95.0      # first rewrite, after the EVAL edge of the next frame
+REWRITE_SLOT_NS = 25.0
 
 # Dot-product values, with full-scale jumps first
 TRANSFER_ORDER = [0, 16, 8, 0, 1, 15, 2, 14, 3, 13, 4, 12, 5, 11, 6, 10, 7, 9]
@@ -55,15 +63,13 @@ def activation(k):
     return sum(1 << i for i in rise + fall)
 
 
-def read_frame(rise):
-    """Rise cell and the fall cell eight above it, read back together."""
-    cells = (rise, rise + 8)
+def read_frame(cells):
     return Frame("read", sum(1 << i for i in cells), sum(READ_PATTERN >> i & 1 for i in cells), cells)
 
 
 def frames():
     plan = [Frame("warmup", 0, 0) for _ in range(WARMUP_FRAMES)]
-    plan += [read_frame(rise) for rise in RISE_CELLS]
+    plan += [read_frame(cells) for cells in READ_GROUPS]
     plan += [Frame("transfer", activation(k), k) for k in TRANSFER_ORDER]
     return plan
 
@@ -96,19 +102,19 @@ def events():
         change = eval_time(index) - 60.0
         out.append((change, {f"ACT{i}": frame.act >> i & 1 for i in range(CELLS)}))
 
-    # once a pair is read back, its zeros are rewritten to 1 in the next reset
-    # phase, one word at a time
+    # once a group is read back, its zeros are rewritten to 1 in the next
+    # reset phase, one word at a time
     for index, frame in enumerate(plan):
         zeros = [cell for cell in frame.cells if not READ_PATTERN >> cell & 1]
         if not zeros:
             continue
         base = eval_time(index + 1)
-        out.append((base + 90.0, {"WE": 1, "WD": 1}))
+        out.append((base + REWRITE_START_NS - 5.0, {"WE": 1, "WD": 1}))
         for slot, cell in enumerate(zeros):
-            start = base + 95.0 + 25.0 * slot
+            start = base + REWRITE_START_NS + REWRITE_SLOT_NS * slot
             out.append((start, {f"WL{cell}": 1}))
             out.append((start + 15.0, {f"WL{cell}": 0}))
-        out.append((base + 150.0, {"WE": 0}))
+        out.append((base + REWRITE_START_NS + 5.0 + REWRITE_SLOT_NS * len(zeros), {"WE": 0}))
 
     return sorted(out, key=lambda event: event[0])
 

@@ -17,19 +17,20 @@ def test_every_value_and_jumps():
     assert {frozenset({0, 16}), frozenset({8, 16}), frozenset({0, 8})} <= jumps
 
 
-def test_last_pair_needs_no_rewrite():
-    # the rewrite of a 0 follows its read-back, so the last pair must hold 1s
+def test_last_group_needs_no_rewrite():
+    # the rewrite of a 0 follows its read-back, so the last group must hold 1s
     last = [f for f in plan.frames() if f.kind == "read"][-1]
-    assert last.k == len(last.cells) == 2
+    assert last.k == len(last.cells) == 4
 
 
-def test_every_cell_read_once_with_every_count():
+def test_every_cell_read_once_in_balanced_groups():
     reads = [f for f in plan.frames() if f.kind == "read"]
     assert sorted(c for f in reads for c in f.cells) == list(range(plan.CELLS))
-    assert {f.k for f in reads} == {0, 1, 2}
+    assert {f.k for f in reads} == {1, 2, 4}
     for frame in reads:
-        rise, fall = frame.cells
-        assert rise in plan.RISE_CELLS and fall in plan.FALL_CELLS
+        assert sum(c in plan.RISE_CELLS for c in frame.cells) == 2
+        assert sum(c in plan.FALL_CELLS for c in frame.cells) == 2
+        assert sum(not plan.READ_PATTERN >> c & 1 for c in frame.cells) <= 3
 
 
 def test_activation_counts_and_balance():

@@ -67,9 +67,9 @@ def test_swapped_sign_is_caught():
         return 31 - ideal_code(frame.k)
     results = post.measure(synthetic(inverted), VDD)
     assert results["code_step_min"] < 0
-    # an inverted code reads every pair as holding two ones
+    # an inverted code reads every group as holding only ones
     reads = [f for f in plan.frames() if f.kind == "read"]
-    assert results["read_errors"] == sum(2 - f.k for f in reads)
+    assert results["read_errors"] == sum(len(f.cells) - f.k for f in reads)
     assert results["function_errors"] > results["read_errors"]
 
 
@@ -90,7 +90,7 @@ def test_worst_error_found_in_either_order(first):
 
 @pytest.mark.parametrize("cell, error", [(3, 1), (8, -1), (4, 2)])
 def test_read_back_error_counted(cell, error):
-    # cell 3 holds 0 and reads 1, cell 8 holds 1 and reads 0, pair 4 and 12 reads 2 for 0
+    # cell 3 holds 0 and reads 1, cell 8 holds 1 and reads 0, the group of cell 4 reads 3 for 1
     def code(index, frame):
         if frame.kind == "read" and cell in frame.cells:
             return ideal_code(frame.k + error)

@@ -16,7 +16,10 @@ quacol model column testbench
 * ---------------------------------------------------------------------------
 * Options
 * ---------------------------------------------------------------------------
-.option method=trap klu
+* Device bypass skips the static cells between events and cuts the run by a
+* third. It moves analog levels by up to about 0.1 %, so it is kept to the
+* testbenches that read codes, never those that measure millivolts.
+.option method=trap klu bypass=1
 
 * ---------------------------------------------------------------------------
 * Parameters
