@@ -59,7 +59,6 @@ def cdac_half(sheet, side, origin):
         for unit in range(units):
             sheet.mim(f"C{side}{group}_{unit}", top, bottom, x + 60 * (unit % 8),
                       y0 + 100 * (unit // 8), W=UNIT_W, L=UNIT_L)
-        sheet.wire(f"CW{side}{group}", bottom, f"{units}f", x + 600, y0 + 300)
 
         # input switch
         y = y0 + 400
@@ -120,7 +119,6 @@ def cdac():
         sheet.row(transmission_gate(f"MT{side}", "VREF", f"TOP{side}", "SMPT", "SMPTB", 2, 4, 1,
                                     "IF 0.3, top switch, lvt for 0.8 V, 2.4 kohm at ss",
                                     "top switch PMOS, cancels injection"), x, 1500)
-        sheet.wire(f"CWT{side}", f"TOP{side}", "16f", x, 1750)
 
     cdac_half(sheet, "P", (400, 0))
     cdac_half(sheet, "N", (400, 1400))
