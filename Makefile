@@ -87,16 +87,16 @@ build/extracted/%.merged.spice: build/gds/%.gds signoff/%.toml layout/merge_fing
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # Layout picture of the datasheet, outside CI
-plots: doc/quacol_core_layout.png datasheet-plots
+plots: $(DRAWN:%=doc/%_layout.png) datasheet-plots
 
-doc/quacol_core_layout.png: build/gds/quacol_core.gds layout/plot_layout.py
+doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
 # ---------------------------------------------------------------------------
 # Datasheet tables and plots, outside CI
 # ---------------------------------------------------------------------------
 # RUN_BUILD is the build folder of a sign-off run (its signoff/ folder holds
-# quacol and quacol_core) and RUN_COMMIT the commit it was made at.
+# every configuration) and RUN_COMMIT the commit it was made at.
 
 RUN_BUILD   ?= build
 RUN_COMMIT  ?= $(shell git rev-parse --short HEAD)
@@ -222,8 +222,8 @@ unit: netlists
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, run side by side, each into its own log
-# that is printed once both have ended
-SIGNOFF_CONFIGS := quacol_core quacol
+# that is printed once all have ended
+SIGNOFF_CONFIGS := quacol_core quacol_comp quacol_cdac quacol_feedback quacol
 
 signoff: all
 	@mkdir -p build/log

@@ -22,6 +22,9 @@ DECKS = {
 }
 MODEL_SOURCES = ["model/quacol_model.sv", "rtl/quacol_sar.sv", "model/quacol_model_bench.sv"]
 
+# Blocks simulated from their layouts, never from a deck's own copy
+DRAWN = ("quacol_core", "quacol_comp", "quacol_cdac", "quacol_feedback")
+
 # Parameter file of the model, in SI units
 PARAMETERS = ["vref", "cu", "cf", "amp_gain_db", "amp_beta", "amp_offset", "amp_reset_offset",
               "cdac_gain", "cdac_offset", "cdac_weight4", "cdac_weight3", "cdac_weight2",
@@ -133,7 +136,7 @@ def measure():
 
     def simulate(name):
         text, cpu[name] = run(ROOT / DECKS[name], folder, name, settings["SIGNOFF_HEADER"],
-                              settings["SIGNOFF_NETLIST"])
+                              settings["SIGNOFF_NETLIST"], DRAWN)
         return text
 
     # block runs

@@ -86,13 +86,20 @@ def kit_library(header_text):
     return path
 
 
-def assemble(deck, header, netlist, root=ROOT):
-    """A plain deck made whole: corner header, the signed-off cells, the kit cells it uses, its own levels."""
+def assemble(deck, header, netlist, drawn=(), root=ROOT):
+    """A plain deck made whole: corner header, the signed-off cells, the kit cells it uses, its own levels.
+
+    Every cell in drawn must come from the netlist, because the deck's own
+    copy of a drawn block is its schematic, without the drawn parasitics.
+    """
     deck, header, netlist = Path(deck), Path(header), Path(netlist)
     for path in (deck, header, netlist):
         if not path.is_file():
             raise MeasureError(f"{path}: no such file")
     cells = netlist.read_text()
+    missing = sorted({name.lower() for name in drawn} - subckt_names(cells))
+    if missing:
+        raise MeasureError(f"{netlist} defines no {', '.join(missing)}, a drawn block")
     title, *_ = deck.read_text().splitlines() or [""]
     body = inline(deck, subckt_names(cells), root)[1:]
     used = sorted({name.lower() for line in body if not line.lstrip().startswith("*")
@@ -107,12 +114,12 @@ def assemble(deck, header, netlist, root=ROOT):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run(deck, folder, name, header, netlist, root=ROOT):
+def run(deck, folder, name, header, netlist, drawn=(), root=ROOT):
     """Assembles deck as folder/name.sp and runs it there. Returns the log text and the CPU seconds."""
     folder = Path(folder)
     script = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    script.write_text(assemble(deck, header, netlist, root))
+    script.write_text(assemble(deck, header, netlist, drawn, root))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as output:
         status = subprocess.run(["ngspice", "-b", script.name], cwd=folder, stdout=output,

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# plot_layout.py   PNG of the drawn core from its GDS
+# plot_layout.py   PNG of a drawn block from its GDS
 # ---------------------------------------------------------------------------
 # Run with KLayout's Python: klayout -zz -r layout/plot_layout.py
 # -rd gds=build/gds/quacol_core.gds -rd png=doc/quacol_core_layout.png

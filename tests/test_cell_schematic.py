@@ -120,3 +120,16 @@ def test_broken_logic_fails():
     floating = [d for d in DEVICES if d[0] not in ("MPSP", "MNSP")]
     with pytest.raises(KeyError):
         plate_levels(floating, 1, 1, 1)
+
+
+def test_plate_edge_estimate_agrees_everywhere():
+    # the cells, the bitline loads and the feedback testbench's reference unit
+    # must carry the same plate edge as the drawn Cf units
+    root = XSCHEM.parent
+    netlist = (root / "build" / "netlist" / "quacol_cell.spice").read_text()
+    cell = {m[0]: (m[1], m[2], m[3]) for m in re.findall(r"^(CE\w+) (\w+) (\w+) (\S+)f", netlist, re.M)}
+    assert cell == {"CEP": ("TOPP", "BOTP", "1.04"), "CEC": ("TOPC", "BOTC", "1.04")}
+    loads = re.findall(r"^cedge\d+\s+BL\s+\w+\s+(\S+)f$", (root / "benches" / "core_loads.spice").read_text(), re.M)
+    assert loads == ["1.04"] * 16
+    bench = re.search(r"^\.param plate_edge = (\S+)f$", (root / "benches" / "feedback_cf.sp").read_text(), re.M)
+    assert bench and bench[1] == "1.04"

@@ -3,17 +3,20 @@
 # ---------------------------------------------------------------------------
 
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
 
+from benches import model
 from benches import model_column as column
 from benches import model_decks as decks
 from benches.column_plan import activation
 from benches.waves import MeasureError
 
 VDD = 1.8
-CASES = Path(__file__).resolve().parent / "cases" / "model_decks"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model_decks"
 STEP_NS = 2.0
 
 
@@ -53,6 +56,27 @@ def test_assemble_places_the_project_root(kit, tmp_path):
     text = decks.assemble(CASES / "deck.sp", kit, CASES / "cells.spice", root=tmp_path)
     assert f'sim_args=["{tmp_path}/build/sar/quacol_sar.vvp"]' in text
     assert "$ROOT" not in text
+
+
+def test_assemble_takes_a_drawn_block_from_the_netlist(kit, tmp_path):
+    text = decks.assemble(CASES / "deck.sp", kit, CASES / "cells.spice", drawn=["CASE_LEAF"],
+                          root=tmp_path)
+    assert "r1 IN OUT 1k" not in text
+
+
+def test_assemble_drawn_block_missing_from_the_netlist_fails(kit, tmp_path):
+    # the deck's levels still define case_top, its schematic copy
+    with pytest.raises(MeasureError, match="defines no case_top, a drawn block"):
+        decks.assemble(CASES / "deck.sp", kit, CASES / "cells.spice",
+                       drawn=["case_leaf", "case_top"], root=tmp_path)
+
+
+def test_model_lists_every_drawn_block_of_the_configuration():
+    config = tomllib.loads((ROOT / "signoff" / "quacol.toml").read_text())
+    drawn = {cell["name"] for cell in config["cell"] if cell.get("layout")}
+    assert set(model.DRAWN) == drawn
+    bench = [b for b in config["bench"] if b["name"] == "model"][0]
+    assert drawn <= set(bench["cell"])
 
 
 def test_assemble_missing_include_fails(kit, tmp_path):
