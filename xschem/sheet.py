@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# sheet.py   Drawing helpers for the generated CDAC schematic
+# sheet.py   Drawing helpers for the generated schematics
 # ---------------------------------------------------------------------------
 # Every device pin is named by a label placed on the pin, so the drawings
 # carry no wires.
@@ -68,13 +68,6 @@ class Sheet:
         self.label(bottom, x, y + 30)
         if note:
             self.text(note, x - 60, y + 40, 0.15)
-
-    def wire(self, name, net, value, x, y, note="wire load estimate"):
-        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 "
-                          f"{{name={name}\nm=1\nvalue={value}}}")
-        self.label(net, x, y - 30)
-        self.label("VSS", x, y + 30)
-        self.text(note, x - 60, y + 40, 0.15)
 
     def row(self, devices, x, y, pitch=200):
         for column, device in enumerate(devices):
