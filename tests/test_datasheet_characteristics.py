@@ -103,8 +103,8 @@ def test_limit_keeps_every_digit():
 
 def test_source_of_every_row():
     rows = rows_of()
-    assert table.SOURCES[rows["gain"].bench] == "extracted core"
-    assert table.SOURCES[rows["threshold"].bench] == "schematic"
+    assert table.SOURCES[rows["gain"].bench] == "core, feedback, CDAC extracted"
+    assert table.SOURCES[rows["threshold"].bench] == "CDAC, comparator extracted"
     assert table.SOURCES[rows["agreement"].bench] == "model"
 
 

@@ -22,7 +22,7 @@ control resolves one bit a clock cycle while the amplifier resets.
  VREF  ---+-----v----------v------+          +-----v---------+     +------v-----+  +----v-----+
  VREFN ---+  quacol_array         |  BLP --> |  quacol_amp   |OUTP | quacol_cdac|->|quacol_   |-> CMPP
           |  8 rise + 8 fall      |  BLN --> |  quacol_core  |OUTN | 5-bit, 2x32|->|comp      |-> CMPN
-          |  quacol_cell          |          |  (drawn) and  |---->| units      |  |StrongARM |
+          |  quacol_cell          |          |  and feedback |---->| units      |  |StrongARM |
           |                       |          |  2x17 Cu      |     |            |  |          |
           +-----------------------+          +-------^-------+     +------------+  +----------+
                                                      |                                   |
@@ -124,10 +124,10 @@ make setup
 
 | Command | What it does |
 |---|---|
-| `make test` | builds everything, runs the unit tests and then `signoff run` on `signoff/quacol_core.toml` and `signoff/quacol.toml` |
+| `make test` | builds everything, runs the unit tests and then `signoff run` on every configuration in `signoff/`, side by side |
 | `make column` | runs the column testbench at the typical corner and leaves its 17 codes against p(k) in `post.log` of the run folder that it names |
 | `make flow` | takes the SAR control through the stock OpenROAD flow into `build/flow` |
-| `make layout` | draws the core into `build/gds/quacol_core.gds` from `layout/quacol_core.tcl` |
+| `make layout` | draws the core, comparator, CDAC and feedback network into `build/gds/` from their scripts in `layout/` |
 | `make datasheet`, `make plots` | write the datasheet's tables and plots from a sign-off run (`RUN_BUILD`, `RUN_COMMIT`) |
 | `make review` | the design review's corner checks (operating points, switch sweeps, gain at the output extremes) |
 | `make crossings` | each block's shortest testbench at the corner crossings of `review/crossings.toml` |
@@ -141,7 +141,7 @@ rewrite the generated tables and pictures in `doc/`.
 ## 5. Documents
 
 The datasheet, `doc/datasheet.rst`, gives the ports, the frame timing, the
-operation, the electrical characteristics at every corner, the drawn core,
+operation, the electrical characteristics at every corner, the drawn blocks,
 the real-number model and the operating point and inversion factor of every
 device. `doc/design_review.rst` holds the review findings, the corner
 crossings and the CPU time of each testbench, and `doc/failures.rst` the
