@@ -37,9 +37,10 @@ while the amplifier resets for the next frame. Supply ripple therefore reaches
 the result only through the amplifier and its switches, where it arrives as
 common mode.
 
-The amplifier's OTA, CMFB and bias form the charge-amplifier core, which is
-drawn in Magic (section 8). The other blocks are xschem schematics and
-hand-written SPICE levels, and the SAR control is SystemVerilog.
+The amplifier's OTA, CMFB and bias form the charge-amplifier core. The core,
+the feedback network, the CDAC and the comparator are drawn in Magic
+(section 8). The unit cell is an xschem schematic, the levels above the
+blocks are hand-written SPICE, and the SAR control is SystemVerilog.
 
 2. Block diagram
 ----------------
@@ -54,7 +55,7 @@ the CDAC and the comparator. The SAR control drives every phase input.
    VREF  ---+-----v----------v------+          +-----v---------+     +------v-----+  +----v-----+
    VREFN ---+  quacol_array         |  BLP --> |  quacol_amp   |OUTP | quacol_cdac|->|quacol_   |-> CMPP
             |  8 rise + 8 fall      |  BLN --> |  quacol_core  |OUTN | 5-bit, 2x32|->|comp      |-> CMPN
-            |  quacol_cell          |          |  (drawn) and  |---->| units      |  |StrongARM |
+            |  quacol_cell          |          |  and feedback |---->| units      |  |StrongARM |
             |                       |          |  2x17 Cu      |     |            |  |          |
             +-----------------------+          +-------^-------+     +------------+  +----------+
                                                        |                                   |
@@ -251,23 +252,45 @@ margin.
 
    Loop gain and phase, ota_ac testbench
 
-8. Drawn core
--------------
+8. Drawn blocks
+---------------
+
+Four blocks are drawn, each by one Magic script from the kit's device
+generators with its placement and wiring written out, and each passes DRC
+(the kit's KLayout deck and Magic's full rules), LVS and a
+capacitance-only extraction in its own sign-off configuration. Every
+testbench that holds a drawn block simulates its extraction. The core and
+the comparator are drawn with fingers and are simulated from a copy of
+their extraction with parallel fingers merged and every capacitance kept.
+The CDAC and the feedback network draw each device as one finger, so
+signoff's own extraction holds exactly the schematic's transistors. The
+cells are still simulated from their schematic, which carries junction
+areas and estimated wire loads, among them the 1.04 fF that Magic extracts
+between the plates of a drawn 3 x 3 unit.
+
+The areas below are the bounding boxes of the GDS, as each block's
+configuration reports them.
+
+===============  ===================  ============  ==========
+Block            Script               Size (um)     Area (um2)
+===============  ===================  ============  ==========
+quacol_core      quacol_core.tcl      112.9 x 50.0  5645
+quacol_comp      quacol_comp.tcl      23.4 x 31.6   739
+quacol_cdac      quacol_cdac.tcl      111.0 x 72.8  8081
+quacol_feedback  quacol_feedback.tcl  54.9 x 72.3   3968
+===============  ===================  ============  ==========
+
+8.1 Charge-amplifier core
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The charge-amplifier core, ``quacol_core``, holds the OTA, the CMFB and the
-bias. It is drawn by one Magic script from the kit's device generators, with
-the bias on the left, the OTA in the middle and the CMFB on the right, and a
-metal3 channel above them that joins their pins. The input pair is
-common-centroid (ABBA ABBA ABBA with a shorted dummy at each end), the mirror
-and cascode pairs are interdigitated, and the sense and sampling capacitors of
-the CMFB form one mirror-symmetric array. The core covers 112.9 x 50.0 um
-(5645 um2), read from the bounding box of its GDS.
-
-The feedback capacitors and reset switches stay outside the core in
-``quacol_amp``, so that the loop testbenches can open the differential loop
-at the core's outputs. The core passes DRC (the kit's KLayout deck and Magic's
-full rules), LVS against its SPICE level and the three leaf netlists, and a
-capacitance-only extraction in its own sign-off configuration.
+bias, with the bias on the left, the OTA in the middle and the CMFB on the
+right, and a metal3 channel above them that joins their pins. The input pair
+is common-centroid (ABBA ABBA ABBA with a shorted dummy at each end), the
+mirror and cascode pairs are interdigitated, and the sense and sampling
+capacitors of the CMFB form one mirror-symmetric array. The feedback network
+is a block of its own, so that the loop testbenches can open the
+differential loop at the core's outputs.
 
 .. figure:: quacol_core_layout.png
    :width: 90 %
@@ -289,6 +312,60 @@ VCMC        CMFB output
 VCMG        common-mode gate of the OTA, joined to VCMC in quacol_amp
 VBN         CMFB reference from the bias replica
 ==========  ==============================================
+
+8.2 Comparator
+~~~~~~~~~~~~~~
+
+The StrongARM comparator, ``quacol_comp``, has its input pair in one strip
+of 16 fingers in the order ABBA BAAB, so both devices share one centroid on
+the cell's axis and every finger of one maps onto a finger of the other in
+the mirror, with a dummy finger on VDD at each end. The latch PMOS and
+NMOS, the reset switches and the two kickback resistors sit in mirrored
+pairs about the same axis with mirrored wiring, and the clock comes down
+outside the drain columns. In its extraction the mirrored nodes agree within
+0.06 fF, and the inputs couple to no clock or output net.
+
+.. figure:: quacol_comp_layout.png
+   :width: 50 %
+
+   Layout of quacol_comp
+
+The comparator has the ports VDD, VSS, INP, INN (the top plates TOPN and
+TOPP), CLK (CLKC), OUTP and OUTN (CMPP and CMPN).
+
+8.3 CDAC
+~~~~~~~~
+
+Each half of the CDAC, ``quacol_cdac``, is an array of 8 x 4 units of
+2.05 x 2.05 um inside a whole ring of dummy units. Bit 4 is a checkerboard
+and bit 3 fills the top and bottom rows between it, so both centroids sit at
+the centre of the half. Bits 2, 1, 0 and the fixed unit fill the middle
+rows, where each column's three bottom-plate tracks pass. The tracks run
+below the plates, a VSS shield lies under the capacitor edge, and no
+bottom-plate route crosses top-plate metal. The N half is the P half
+mirrored about the block's centre line, and the switches of each half sit in
+a row beside its array. The top-plate buses run on metal5 above the arrays.
+
+.. figure:: quacol_cdac_layout.png
+   :width: 90 %
+
+   Layout of quacol_cdac
+
+8.4 Feedback network
+~~~~~~~~~~~~~~~~~~~~
+
+The feedback network, ``quacol_feedback``, holds the 2 x 17 Cf units of
+3 x 3 um (the unit of the cells), the two reset transmission gates and the
+RSTB inverter. The BLP side and the BLN side are mirror images, every unit
+has eight unit neighbours (dummies with both plates on VSS at the edges),
+and every other column is flipped so that bottom-plate contacts face
+contacts. No input strap runs over or beside the output plates of its own
+side, so the input-to-same-side-output capacitance stays below 1 aF.
+
+.. figure:: quacol_feedback_layout.png
+   :width: 60 %
+
+   Layout of quacol_feedback
 
 9. Real-number model and SAR control
 ------------------------------------

@@ -430,3 +430,114 @@ kept with its cause and the fix, so that the same mistake is not made twice.
    ``set xtrtol=7`` made the column testbench 36 % faster at tt, but it read
    k = 1 and 7 as 3 and 13, and the converter testbench lost its 15/16
    transition. The decks keep trtol 1.
+
+9. Comparator, CDAC and feedback network drawn
+----------------------------------------------
+
+9.1 A slip in a merged extraction never reaches a row
+   A layout slip planted in the core and extracted by the project, then
+   merged and given to the models configuration as its ``extracted``
+   netlist, was refused as "not an extraction of this cell", so the row
+   gave no value and the fault counted as no catch. signoff matches a given
+   netlist against the schematic, and Magic's own extraction is matched by
+   nobody in that configuration. The CDAC and the feedback network, which
+   carry the two circuit faults, draw every device as one finger and are
+   simulated from signoff's own extraction, which needs no merge.
+
+9.2 Charge gain 88.2 mV with the feedback network drawn
+   Magic adds 1.04 fF between the plates of every drawn 3 x 3 unit, on top
+   of the kit's model, whose perimeter term already holds that edge. The
+   drawn Cf rose 17.7 fF a side against schematic cells, and the charge
+   gain fell from 93.9 to 88.2 mV, below the 91.875 mV of its row. The
+   cells will be drawn with the same unit, so the cells' schematic and the
+   bitline loads now carry the same 1.04 fF as a wire-load estimate, and
+   the feedback row takes it into its reference unit. The charge gain reads
+   92.6 to 93.0 mV.
+
+9.3 Top plates reached across their own bottom plate
+   The kit's MIM contact takes no via4 above it, so metal4 from a top plate
+   must cross the edge of its own bottom plate, about 0.065 fF a crossing.
+   The straps of the feedback network add 2.4 fF a side this way, and the
+   network holds 1.0 to 1.5 % more than 17 units with the plate edge
+   counted.
+
+9.4 Feedback input drop shorted to VSS
+   The via4 landing of an input drop overlapped the top plate of an edge
+   dummy and shorted BLP and BLN to VSS. Via2, via3 and via4 now sit side
+   by side, 0.8 um below the array.
+
+9.5 Mirrored feedback switches missing
+   Magic refuses to place a copy exactly on top of an identical one, and
+   the placing procedure first drops a mirrored copy at the unmirrored
+   position, so the BLN switches were silently left out. The mirrored
+   copy is placed at its final position directly.
+
+9.6 Bottom-plate contacts beside the next unit's top plate
+   The generator's bottom-plate contact sat beside the neighbouring unit's
+   top plate and added 0.12 fF a pair, about 1.4 fF a side. Every other
+   column of units is mirrored, so contacts face contacts and plates face
+   plates.
+
+9.7 Switch metal along both contact strips
+   Metal1 over the full length of both 8 um contact strips of a reset
+   switch added about 0.45 fF between input and output. Each strip now
+   takes metal at its own end only.
+
+9.8 Latch PMOS too far from a well tap
+   Magic's full rules (LU.3) found the comparator's latch PMOS more than
+   15 um from the n-tap of the bottom rail. An n-tap now sits on each side
+   of the latch row.
+
+9.9 Folded kickback resistors two contact lengths long
+   A leg of 21.165 um extracted as 42.835 um, because Magic counts
+   2 l + 0.27 um for the kit's folded resistor. Legs of 21.17 um give
+   42.61 um against the schematic's 42.6 um. The generator leaves the heads
+   of the folded form without contacts, so the script draws them.
+
+9.10 Clock beside one latch node
+   CLKB first ran its metal3 columns beside the OA crossing and not beside
+   OB, which gave OA 0.1 fF more and the comparator 1 to 1.7 mV of offset.
+   CLKB now comes down outside the drain columns.
+
+9.11 A mirror-symmetric finger order cannot match a differential pair
+   The input pair in the order AABBBBAAAABBBBAA gave XA and XB different
+   surroundings, moved the offset by 1.1 to 1.75 mV when the drain tracks
+   were swapped, and left both end fingers of GP beside the dummies. The
+   antisymmetric order ABBA BAAB with swapped drain tracks maps every
+   finger of one device onto one of the other.
+
+9.12 Via4 drawn as its cut size wrote no cut
+   Magic's via4 layer is the 1.18 um landing, not the 0.8 um cut, so a
+   0.8 um square wrote nothing and every column of CDAC top plates was cut
+   off from TOPP. The via4 is drawn 1.18 um wide with a 1.6 um metal5 pad.
+
+9.13 Top-plate bus over the dummy row
+   A metal5 bus for TOPP running over the top dummy row added about
+   0.04 fF to each unit of the top row and moved bit 3 by 0.015 LSB. The
+   bus now sits 1.35 um above the array, reached by metal5 stubs.
+
+9.14 Column shields that loaded the top plates
+   VSS metal4 shields between the CDAC columns stopped each bottom-plate
+   contact strip from coupling about 0.1 fF into the next column's top
+   plate, but added about 14 fF to each top plate and lowered the
+   attenuation from 0.82 to 0.797. Every other column is flipped instead,
+   so contacts face contacts.
+
+9.15 The track nearest the array coupled three times as much
+   Magic coupled the bottom-plate track nearest the capacitor edge about
+   three times as strongly as the others, 0.008 LSB on bit 3. A VSS metal2
+   shield, tied to the dummy ring, runs under the capacitor edge.
+
+9.16 SMPT fed off the centre line
+   The SMPT feed first coupled 0.14 fF into TOPP and 0.06 fF into TOPN. On
+   the centre line it gives 0.06 and 0.05 fF. SMPTB, the gate of the
+   top-plate switches' PMOS, couples 0.15 fF into each side, over the
+   0.1 fF that the assembly allows a digital line. It is the switch's own
+   gate, equal on both sides, and moves only at the sample.
+
+9.17 Plate spacing and well taps of the CDAC
+   Plates wider than 3 um need 0.4 um between them (met3.3d), the bus vias
+   came within 1.33 um of the bottom dummies against the 1.34 um of
+   capm.11, and the small PMOS switches lay more than 15 um from an n-tap
+   (LU.3). The plate gap is 0.4 um, the buses sit 0.1 um lower, and a well
+   tap strip runs under the switch channel.
