@@ -90,10 +90,10 @@ xcolumn vdd 0 vref vrefn ibias
 
 .control
 set num_threads=1
-save v(xcolumn.outp) v(xcolumn.outn) v(clk) v(valid) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(xcolumn.outp) v(xcolumn.outn) v(clk) v(valid) v(code4) v(code3) v(code2) v(code1) v(code0) v(eval)
 tran 0.5n 1750n 0 1n
-linearize v(xcolumn.outp) v(xcolumn.outn) v(clk) v(valid) v(code4) v(code3) v(code2) v(code1) v(code0)
-wrdata startup.dat v(xcolumn.outp) v(xcolumn.outn) v(clk) v(valid) v(code4) v(code3) v(code2) v(code1) v(code0)
+linearize v(xcolumn.outp) v(xcolumn.outn) v(clk) v(valid) v(code4) v(code3) v(code2) v(code1) v(code0) v(eval)
+wrdata startup.dat v(xcolumn.outp) v(xcolumn.outn) v(clk) v(valid) v(code4) v(code3) v(code2) v(code1) v(code0) v(eval)
 .endc
 
 .end
