@@ -76,7 +76,7 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 # network draw every device as one finger and are simulated from signoff's
 # own extraction.
 
-MERGED := $(addprefix build/extracted/,$(addsuffix .merged.spice,quacol_core quacol_comp))
+MERGED := build/extracted/quacol_core.merged.spice build/extracted/quacol_comp.merged.spice
 
 extracted: $(MERGED)
 

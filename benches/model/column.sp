@@ -17,7 +17,7 @@ quacol model column testbench
 * Options
 * ---------------------------------------------------------------------------
 * Device bypass skips the static cells between events and cuts the run by a
-* third. It moves analog levels by up to about 0.1 %, so it is kept to the
+* fifth. It moves analog levels by up to about 0.1 %, so it is kept to the
 * testbenches that read codes, never those that measure millivolts.
 .option method=trap klu bypass=1
 
