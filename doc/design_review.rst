@@ -327,8 +327,9 @@ drawing the core and putting its extraction into every row.
 
 The five sign-off corners leave out several crossings of the specification's
 ranges. Each block's shortest testbench ran once at each of the corners of
-``review/crossings.toml`` with the extracted core (``make crossings``, at
-commit a18deec, after the timing change of section 7). Every row that these
+``review/crossings.toml`` (``make crossings``, at commit a9881ac) with the
+core, comparator, CDAC and feedback network simulated from their
+extractions and the cells from their schematic. Every row that these
 testbenches carry was met, so no crossing needed a repair or a row of its
 own. The table below gives the figures. The gain at the output levels is the
 OTA's own gain with its outputs at 0.425 V and 1.175 V (ota_levels), and the
@@ -349,83 +350,83 @@ array testbench writes and reads every cell.
      - Start-up (ns), first code errors
    * - ff, 85 C, 1.71 V
      - 67.3
-     - 120
-     - 68.8
-     - 84.8
+     - 102
+     - 70.7
+     - 84.7
      - 64.2
-     - 26.3
+     - 31.8
      - 0, -0.5
      - 0
-     - 75, 0
+     - 250, 0
    * - ss, 85 C, 1.71 V
      - 69.0
-     - 101
-     - 70.6
+     - 88
+     - 71.8
      - 82.8
-     - 64.1
-     - 34.0
-     - 0, 0.5
+     - 64.2
+     - 39.5
+     - 0, -0.5
      - 0
-     - 75, 0
+     - 250, 0
    * - ff, -40 C, 1.89 V
      - 68.6
-     - 153
-     - 68.4
-     - 84.8
+     - 131
+     - 70.6
+     - 84.6
      - 67.4
-     - 23.0
+     - 28.1
      - 0, -0.5
      - 0
      - 150, 0
    * - sf, 85 C, 1.71 V
-     - 68.1
-     - 111
-     - 69.6
-     - 84.7
-     - 64.2
-     - 28.8
+     - 67.8
+     - 95
+     - 71.4
+     - 84.6
+     - 63.8
+     - 34.4
      - 0, -0.5
      - 0
      - 100, 0
    * - fs, -40 C, 1.71 V
-     - 69.1
-     - 144
-     - 67.9
-     - 81.8
-     - 67.3
-     - 27.6
-     - 0, 0.5
-     - 0
-     - 125, 0
-   * - ss, -40 C, 1.71 V, res and cap low
-     - 70.3
-     - 185
-     - 64.7
-     - 80.9
-     - 67.9
-     - 24.3
-     - 0, 0.5
-     - 0
-     - 175, 0
-   * - ff, 85 C, 1.89 V, res and cap high
-     - 68.0
-     - 95
-     - 72.9
-     - 84.8
-     - 65.9
+     - 69.2
+     - 123
+     - 69.6
+     - 81.6
+     - 67.5
      - 32.6
      - 0, -0.5
      - 0
-     - 25, 0
+     - 100, 0
+   * - ss, -40 C, 1.71 V, res and cap low
+     - 70.3
+     - 153
+     - 67.0
+     - 80.9
+     - 67.9
+     - 29.6
+     - 0, -0.5
+     - 0
+     - 150, 0
+   * - ff, 85 C, 1.89 V, res and cap high
+     - 68.0
+     - 83
+     - 74.3
+     - 84.7
+     - 65.9
+     - 38.0
+     - 0, -0.5
+     - 0
+     - 250, 0
 
-The smallest phase margin, 64.7 degrees in reset, comes with low passive
-values at ss, where the loads are lightest. The gain at the output levels at
-1.71 V and 85 C is 64.2 dB at ff (above) and 64.6 dB at fs, the fs sign-off
-corner, from ota_levels run alone at that corner on the same configuration.
-At 1.62 V, the bottom of the ripple, ota_levels gives 60.3 dB at fs and
-60.4 dB at ff on the extracted core, against 60.5 dB at fs on the schematic,
-and one step of k there moves the output by 91.3 mV, 2.7 % less than at the
-output's centre.
+The smallest phase margin, 67.0 degrees in reset, comes with low passive
+values at ss, where the loads are lightest. The longest settling, 39.5 ns at
+ss and 85 C, and the lowest gain at the output levels, 63.8 dB at sf and
+85 C, keep 20 ns and 3.8 dB from their limits. One step of k moves the
+output by 92.5 to 93.0 mV at every crossing, within the 91.875 to
+95.625 mV of the charge-gain row. The drawn CDAC loads the amplifier more
+than its schematic with wire estimates did, so settling is 2 to 7 ns longer
+than in the crossings of commit a18deec (26.3 to 34.0 ns then).
 
 6. CPU time
 -----------
