@@ -197,22 +197,21 @@ fs      fs       1.71      85 C         not set
 Each row below gives the limit, the worst figure over the corners with its
 corner, the figure at tt, the range over the corners and the source. Rows
 marked "own row" are the project's additions to the specification, and
-stretch rows gate nothing. In every testbench that holds the charge-amplifier
-core, the core is simulated from its extracted layout (capacitance only,
-parallel fingers merged) and the other blocks from their schematics with
-junction areas and estimated wire loads, so the source reads "extracted
-core". The sign-off command marks these
-rows "met on the schematic", because it names a row so whenever any block of
-its testbench is a schematic. The converter testbench holds no core and
-comes from schematics alone. The noise row is an estimate from .noise,
-because ngspice has no periodic noise analysis. The offset row is the sigma
-of 40 mismatch seeds at ss and ff, with the column's own comparator clocked
-by CLKC on the CDAC's sampled top plates, its kickback included. In the
-sign-off run of commit affc4bd the comparator's share of it is 0.061 LSB at
-ff and 0.050 LSB at ss, the amplifier's 0.050 and 0.053 LSB, the one-LSB DAC
-step reaches the top plates scaled by a = 0.768 to 0.775 at ff and 0.821 to
-0.828 at ss, and the top plates sit at 0.491 to 0.503 V (ff) and 0.463 to
-0.475 V (ss) before the MSB trial.
+stretch rows gate nothing. The core, the comparator, the CDAC and the
+feedback network are simulated from their extracted layouts (capacitance
+only, the core's and the comparator's parallel fingers merged) in every
+testbench that holds them, and the source names them. The cells of the
+array are simulated from their schematic with junction areas and estimated
+wire loads, so the sign-off command marks the rows of the testbenches that
+hold the array "met on the schematic". The noise row is an estimate from
+.noise, because ngspice has no periodic noise analysis. The offset row is
+the sigma of 40 mismatch seeds at ss and ff, with the column's own
+comparator clocked by CLKC on the CDAC's sampled top plates, its kickback
+included. In the sign-off run of commit e9c92d7 the comparator's share of
+it is 0.055 LSB at ff and 0.040 LSB at ss, the amplifier's 0.051 and
+0.053 LSB, the one-LSB DAC step reaches the top plates scaled by a = 0.758
+to 0.763 at ff and 0.811 to 0.815 at ss, and the top plates sit at 0.493 to
+0.505 V (ff) and 0.466 to 0.478 V (ss) before the MSB trial.
 
 .. include:: characteristics.rst
 
@@ -394,9 +393,11 @@ binary weights of 50 mV steps and no offset).
 
 The model testbench (``model``) takes the parameters below from short
 block simulations at the same corner, simulates the whole column on the 17
-values of k with the charge-amplifier core extracted, runs the model in
-Icarus on the same frames, and gives the largest code difference. The
-block runs are listed in the following table.
+values of k with the core, comparator, CDAC and feedback network extracted,
+runs the model in Icarus on the same frames, and gives the largest code
+difference. Its decks refuse to run if the sign-off netlist lacks one of the
+drawn blocks, so none is ever taken from its schematic. The block runs are
+listed in the following table.
 
 ====================  ====  ==================================================
 Parameter             Unit  Block simulation

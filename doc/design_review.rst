@@ -431,131 +431,160 @@ than in the crossings of commit a18deec (26.3 to 34.0 ns then).
 6. CPU time
 -----------
 
-The table below gives the time of each testbench in the clean-clone CI run
-at commit affc4bd, from the times of its run files, with the two
-configurations side by side on eight cores, against the budget of one run in
-the plan (architecture, section 4). The whole run took 187.7 CPU minutes
-(185.8 user and 1.9 system) and 26.6 min on 8 cores: within the 30 minutes,
-but over the 160 CPU minutes of the plan. Every testbench of the table is a
-single-thread ngspice run apart from the flow.
+The plan judges the CPU time of CI by each run's time alone, one testbench at
+one corner on an otherwise idle machine, times its count, scaled to the
+machine that set the budgets by a reference run (architecture, section 4).
+The reference is the converter testbench at tt at commit 07ae319. It takes
+182 s on that machine and took 130.1 s here (127.4 s user and 2.7 s system,
+``signoff sim`` in a ``git worktree`` of that commit, the machine idle), so
+this machine's figures are multiplied by 1.399. Each testbench below ran its
+five corners one after another on one thread (``signoff sim ... --corner
+tt,ss,ff,sf,fs -j 1``) at commit 3d82416, two such sequences at a time on
+eight otherwise idle cores, and a run is the mean of its five. The offset
+testbench ran two seeds at ss and two at ff (23.0 and 26.8 s a run). DRC,
+LVS and extraction are the seconds of those checks in the clean-clone CI
+run, the logic and flow testbenches ran once together alone, and the faults
+are estimated from their wall time in that run (19.2 s for the three of the
+models configuration side by side, 6.3 s for the core's).
 
 .. list-table::
    :header-rows: 1
 
-   * - Testbench
+   * - Testbench or step
      - Runs
-     - Time at tt (s)
-     - Mean a run (s)
+     - A run here (s)
+     - A run, reference (s)
      - Budget a run (s)
-     - Total (CPU-min)
+     - Total, reference (CPU-min)
    * - column
      - 5
-     - 908
-     - 761
-     - 480
-     - 63.4
-   * - offset
+     - 261.2
+     - 365.4
+     - 390
+     - 30.4
+   * - offset (two seeds at ss, two at ff)
      - 80
-     -
-     - 31.6
-     - 22
-     - 42.2
+     - 24.9
+     - 34.9
+     - 18
+     - 46.5
    * - model (block runs, 17 transistor frames, Icarus)
      - 5
-     - 370
-     - 374
-     - 300
-     - 31.1
+     - 147.6
+     - 206.5
+     - 210
+     - 17.2
    * - converter
      - 5
-     - 230
-     - 257
-     - 150
-     - 21.4
-   * - ripple
-     - 5
-     - 130
-     - 144
-     - 150
-     - 12.0
+     - 164.6
+     - 230.2
+     - 180
+     - 19.2
    * - startup
      - 5
-     - 149
-     - 136
+     - 89.5
+     - 125.1
      - 90
-     - 11.3
+     - 10.4
+   * - ripple
+     - 5
+     - 75.4
+     - 105.4
+     - 90
+     - 8.8
    * - settling
      - 5
-     - 54
-     - 53
-     - 60
-     - 4.4
-   * - flow (two OpenROAD threads)
-     - 1
-     - 91
-     - 91
-     - 120
-     - 1.5
-   * - ota_ac, noise, cdac, core_ac
-     - 20
+     - 33.3
+     - 46.6
+     - 36
+     - 3.9
+   * - ota_ac, noise, cdac
      - 15
-     - 7
+     - 3.4
+     - 4.7
      - 20
-     - 2.2
-   * - logic
+     - 1.2
+   * - comp_offset, cdac and feedback_cf in their own configurations
+     - 15
+     - 2.5
+     - 3.5
+     - 30
+     - 0.9
+   * - core_ac
+     - 5
+     - 5.7
+     - 7.9
+     - 20
+     - 0.7
+   * - DRC, LVS and extraction of the four drawn blocks
+     - 4
+     - 17.2
+     - 24.0
+     - 
+     - 1.6
+   * - logic and flow (two OpenROAD threads)
+     - 1 each
+     - 72.3 together
+     - 101.1
+     - 60 and 180
+     - 1.7
+   * - faults (three in the models configuration, one in the core's)
+     - 4
+     - about 60 together
+     - about 84
+     - 
+     - 1.4
+   * - Python set-up, build and unit tests
      - 1
-     - under 1
-     - under 1
-     - 60
-     - 0.0
-   * - faults (charge_gain, cdac_weights, logic_bench, layout)
-     - 10
-     -
-     -
-     -
-     - 0.4
+     - 28.7
+     - 40.1
+     - 
+     - 0.7
+   * - total
+     - 
+     - 
+     - 
+     - 
+     - 144.5
 
-The run is over its total by 28 CPU minutes, and the column, offset, model,
-converter and start-up testbenches are over their budgets of one run. Part
-of that is this machine: the converter testbench, whose deck, CDAC and SAR
-control have not changed since commit a18deec, took 220 s at tt alone with
-the comparator of that commit, against 141 s in the CI run at a18deec, so
-this machine runs these decks about 1.56 times slower than the one that
-measured a18deec (166.2 CPU minutes there). The redesigned comparator does
-not slow them: with it the same converter run took 200 s. The column
-testbench took 902 s at tt alone, 908 s in CI, so the figures are not
-inflated by the eight runs sharing the machine.
+The whole run is 144.5 CPU minutes against the 160 of the plan. The
+clean-clone CI run at commit e9c92d7, with the five configurations side by
+side, took 112.2 CPU minutes (110.5 user and 1.7 system) and 16.9 min on 8
+cores. That figure is not the measure of the plan, because runs that share
+a machine swell each other's time.
 
-Three cuts were tried on the offset testbench, which runs 80 times, and
-none is kept:
+Two cuts bring the column and model testbenches within their budgets.
 
-- starting the frame after three CMFB refresh pulses instead of six left the
-  output common mode moving 40 to 43 mV a cycle at the end of the reset, so
-  the testbench's own check failed, and the run took as long;
-- a print step of 2.5 ns instead of 1 ns changed no figure and saved no
-  time, because the clock edges set the time steps;
-- the default reltol up to 5 ns before the first CLKC edge and 2e-4 after
-  it halved some runs but moved one seed's trip by a whole search step
-  (-0.051 to -0.101 LSB), so the accuracy of the frame matters to the
-  decisions.
+- The column testbench reads four cells a frame (two rise and two fall
+  cells), so it runs 26 frames instead of 30, and its transfer frames keep
+  the jumps between 0, 8 and 16.
+- The column testbench and the model testbench's transistor column run with
+  device bypass (``.option bypass=1``), which skips the static cells between
+  events. At tt the column testbench went from 461 s to 318 s (30 frames,
+  schematic CDAC and comparator) and at ss from 416 s to 300 s, with the
+  same read-back and error counts and the power within 0.02 %. The codes
+  are the same at ss. At tt k = 0 and 16, which sit on code edges by the
+  plan (p = 1.0 and 31.0), read 0 and 31 instead of 1 and 30, and the
+  largest code error stays 0.5 LSB. The model's transistor column went from
+  183 s to 148 s, and k = 8 and 16, on code edges as well, read one code
+  higher (16 and 31).
 
-The testbenches that hold the SAR control run with trtol 1, because
-ngspice lowers the truncation-error tolerance from 7 to 1 in any deck with
-XSPICE devices. ``set xtrtol=7`` puts back the default of the analog-only
-decks and cut the column testbench at tt from 902 s to 575 s and the
-converter from 200 s to 162 s (runs alone), and settling and start-up from
-54 s and 149 s in CI to 38 s and 114 s, but the column then read k = 1 and 7 as 3 and 13 (a code
-error of 0.625 LSB), and the converter lost its 15/16 transition and some
-decisions. With ``xtrtol=3`` the converter kept its figures (-0.5 mV,
-1.90 ns) at 170 s. The decks keep ngspice's trtol of 1, and the column
-testbench was not run with 3.
+Bypass moves analog levels by up to about 0.1 %, so no testbench that
+measures millivolts uses it. At tt it moved the ripple shifts by up to
+0.017 LSB, the model's amplifier offset by 0.16 mV, the settling step by
+1.1 mV, the start-up figure by 25 ns and the converter's 15/16 transition by
+one 1 mV step. ``set xtrtol=3`` gave the column testbench 11 % at tt with the
+same codes, and is not used, because bypass gave more and a looser
+truncation tolerance had read wrong codes before (Design failures, 8.10).
 
-KLU in the converter testbench did not help: a run at tt with it had used
-more CPU than the whole default run when it was stopped.
-
-The total is not met and stays open with the figures above. The largest
-part is the column testbench, 63 CPU minutes against 40, which the next
-cut has to address.
+The total is met, but the offset, converter, start-up, ripple and settling
+testbenches are over their budgets of one run, the offset testbench by a
+factor of 1.9 (80 runs, 46.5 CPU minutes against 24). About 7.6 s of each
+offset run is the kit's models and the column's netlist being read and the
+operating point found, and the rest is the 425 ns frame at reltol 2e-4. The
+steps still to come (cell and array rows, the column macro's row and the
+power-down rows, 24.5 CPU minutes of the plan) do not fit beside today's
+144.5 without a cut, and the offset testbench is the first to address.
 
 7. Model, logic and flow
 ------------------------
@@ -645,7 +674,7 @@ finding 15, and every row that their testbenches carry was met.
 
 The table below holds findings 21 and 22 of the review of the plan for
 drawing the comparator, the CDAC and the feedback network. Findings 23 to
-25 belong to the drawing of those blocks and are not covered yet.
+25 belong to the drawing of those blocks (section 9).
 
 .. list-table::
    :header-rows: 1
@@ -903,3 +932,132 @@ The largest code error stays 0.5 LSB, and the model, whose comparator has
 one offset for every decision, now differs from the transistor frames by one
 code at every corner, within the model row's 1 LSB. Why the outer decisions
 move was not run down in this step.
+
+9. Drawing the comparator, CDAC and feedback network
+----------------------------------------------------
+
+The comparator, the CDAC and the feedback network are drawn by
+``layout/quacol_comp.tcl``, ``layout/quacol_cdac.tcl`` and
+``layout/quacol_feedback.tcl``, and each has its own configuration with one
+row on the block alone. The table below holds findings 23 to 25 of the
+review of that plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 24 42
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 23
+     - Matching layouts add the parasitics that the tight rows see: a
+       bottom-plate route under a top-plate strap couples about 0.15 fF
+       into a 10 fF unit against a weight row of 0.06 LSB, and input straps
+       over same-side output plates subtract from the net Cf
+     - major
+     - the CDAC spreads only bits 4 and 3 (a checkerboard and the rows
+       between it), keeps its bottom-plate tracks below the plates with a
+       VSS shield under the capacitor edge and no crossing of top-plate
+       metal, and mirrors its halves; the feedback network mirrors its
+       sides, gives every unit eight unit neighbours and keeps each input's
+       straps off its own side's output plates. The feedback row is the net
+       Cf of each side against 17 drawn units, within -1.1 to +1.7 %
+     - CI run at commit e9c92d7, every block from its extraction:
+       cdac_weights 0.0049 to 0.0063 LSB over the five corners (0.0018 to
+       0.0029 on the schematic at affc4bd), the same in the CDAC's own
+       configuration; feedback_cf +1.04 to +1.45 % (ss and ff), with
+       less than 1 aF from each input to its own side's output;
+       charge_gain 92.56 to 92.99 mV (93.88 to 93.95 at affc4bd), the
+       1.2 % being the network's top-plate straps, via pads and switches
+       (Design failures, 9.3)
+   * - 24
+     - Schematics still simulated where the notes cannot show them: the
+       model testbench lacked the feedback network, its deck assembly kept
+       any subcircuit that the sign-off netlist did not define, and core_ac
+       held the CDAC and the feedback network as schematics
+     - major
+     - every drawn block is listed by its layout in every configuration
+       whose testbench holds it (``quacol.toml``, ``quacol_core.toml``, and
+       the comparator in ``quacol_cdac.toml``), the model testbench's
+       ``cell`` key lists all four, and its deck assembly fails on a drawn
+       block that ``$SIGNOFF_NETLIST`` does not define
+     - CI run at commit e9c92d7: the notes of every row of
+       ``signoff/quacol.toml`` name only ``quacol_cell`` and the kit's
+       buffers as simulated from a netlist, the model testbench included;
+       ``test_assemble_drawn_block_missing_from_the_netlist_fails`` and
+       ``test_model_lists_every_drawn_block_of_the_configuration`` in
+       ``tests/test_model_decks.py``
+   * - 25
+     - LVS cannot see matching, and the two circuit faults were edits of a
+       generator and of a SPICE level, which change nothing that the models
+       configuration simulates once the blocks are drawn
+     - minor
+     - each circuit fault is one slip in a layout script that still
+       builds: one bit-4 unit of the P half left off its track's via list,
+       and one BLP unit's bottom plate on OUTP. The placement tests read the
+       scripts' tables and check each spread bit's centroid, the dummy ring,
+       the mirrored halves and sides, the comparator's common centroid and
+       its mirrored pairs. A slip that signoff's match refuses never
+       reaches a row of a merged extraction, so the CDAC and the feedback
+       network draw one finger a device and are simulated from signoff's
+       own extraction (Design failures, 9.1)
+     - CI run at commit e9c92d7: cdac_msb_unit_open fails cdac_weights
+       with 0.281 to 0.288 LSB, feedback_unit_on_own_output fails
+       charge_gain with 98.26 to 98.75 mV, the core's swapped input
+       fingers fail LVS and the SAR fault fails the logic testbench (4555
+       failures), each passing without its patch;
+       ``tests/test_cdac_layout.py``, ``tests/test_feedback_layout.py`` and
+       ``tests/test_comp_layout.py``
+
+9.1 Rows of the three blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each block's own row takes a share of a budget of architecture, section 4,
+and its derivation stands beside the row in the block's limits file.
+
+=================  ================================  ================  =====================  ===========
+Block              Row                               Limit             CI run at e9c92d7      Testbench
+=================  ================================  ================  =====================  ===========
+quacol_comp        systematic trip point             within 2.1 mV     -0.125 to 0 mV         comp_offset
+quacol_cdac        largest bit-weight error          at most 0.06 LSB  0.0049 to 0.0063 LSB   cdac
+quacol_feedback    net Cf against 17 drawn units     -1.1 to +1.7 %    +1.04 to +1.45 %       feedback_cf
+=================  ================================  ================  =====================  ===========
+
+The comparator's trip point is read on a ramp of 0.25 mV a decision, so
+its figure resolves 0.125 mV. The comparator takes half of the
+msb_threshold row's 5 mV at the ADC input, 2.1 mV at its own input after
+the CDAC's attenuation. The CDAC's row is the models configuration's
+cdac_weights row on the drawn CDAC alone.
+
+Magic adds 1.04 fF between the plates of every drawn 3 x 3 unit, on top of
+the kit's model (Design failures, 9.2). The cells will be drawn with the
+same unit, so their schematic, the bitline loads of the loop testbenches and
+the feedback row's reference unit carry the same 1.04 fF, and the charge
+gain compares like with like until the cells are drawn.
+
+With the drawn blocks the offset sigma of 40 seeds reads 0.082 LSB at ff and
+0.071 LSB at ss (0.081 and 0.072 at affc4bd). The comparator's share is
+0.055 and 0.040 LSB, the amplifier's 0.051 and 0.053, and the DAC step
+reaches the top plates scaled by a = 0.758 to 0.763 at ff and 0.811 to
+0.815 at ss. The drawn top plates lower a from about 0.77 to 0.76 at ff.
+Each seed draws other mismatch values than on the schematic, because the
+extracted devices come in another order.
+
+The start-up testbench judged the common mode at every falling clock edge.
+With the drawn CDAC, the common mode dips 11.0 mV at ff and 11.6 mV at fs
+25 ns after EVAL rises, when the CDAC's bottom plates rejoin the outputs,
+and is back within 3 mV of VREF by the sample. That dip recurred in every
+frame, so at fs the figure read 1250 ns only because the run ended one
+clock edge after the last dip, and the measurement took a last sample
+inside the window for settled. The common mode is now judged outside each
+evaluation's settling window (60 ns from EVAL, the settling row's limit),
+over at least a frame to the end of the run, and the dip is printed apart
+(cm_kick_mv, 3.4 to 11.6 mV). The figure reads 25 to 175 ns.
+
+The column testbench reads k = 1 as code 3 at every corner (error
+0.625 LSB, 0.375 at affc4bd), because the charge gain fell 1.2 % with the
+drawn feedback network. k = 0 reads 1 and k = 16 reads 30 at every corner,
+and k = 8 reads 15 or 16. The model testbench's transistor column and the
+model differ by one code at most at every corner.

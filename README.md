@@ -33,73 +33,76 @@ control resolves one bit a clock cycle while the amplifier resets.
 
 The table below gives the worst figure of each row over the five corners (tt,
 ss and sf at -40 C, ff and fs at 85 C, 1.71 to 1.89 V) and the range over
-them, from the CI run of `make test` on a clean clone of commit affc4bd, in
-which both configurations ended SIGNOFF PASS. In every testbench that holds
-the charge-amplifier core, the core is simulated from its extracted layout
-(capacitance only) and the other blocks from their schematics with junction
-areas and estimated wire loads, so the source column reads "extracted core".
-signoff marks these rows "met on the schematic", because it names a row so
-whenever any block of its testbench is a schematic.
+them, from the CI run of `make test` on a clean clone of commit e9c92d7, in
+which all five configurations ended SIGNOFF PASS. The source column names
+the blocks that the testbench simulates from their extracted layouts
+(capacitance only). The cells of the array are schematics with junction
+areas and estimated wire loads wherever a testbench holds them, and
+signoff marks those rows "met on the schematic".
 
-| Row | Limit | Worst | Corner | Range | Source | Testbench |
+| Row | Limit | Worst | Corner | Range | Extracted | Testbench |
 |---|---|---|---|---|---|---|
-| Largest \|code + 0.5 - p(k)\| over the 17 values | at most 1 LSB | 0.5 LSB | all | 0.5 | extracted core | column |
-| Smallest code step between adjacent values | at least 1 | 1 | all | 1 | extracted core | column |
-| Weights read back wrong | 0 | 0 | all | 0 | extracted core | column |
-| Failed expectations of the column testbench | 0 | 0 | all | 0 | extracted core | column |
-| Column power from VDD and VREF at 5 MS/s | at most 1 mW | 0.365 mW | tt | tt only | extracted core | column |
-| Model-to-transistor code difference, 17 values | at most 1 LSB | 1 LSB | all | 1 | model | model |
-| Sampled output shift, 180 mV 13 MHz ripple on VDD | at most 0.25 LSB (stretch 0.1) | 0.087 LSB | ff | 0.058 to 0.087 | extracted core | ripple, worst phases of the sweep |
-| Sampled output shift, 30 mV 13 MHz bounce on VSS | at most 0.25 LSB (own row) | 0.011 LSB | tt | 0.005 to 0.011 | extracted core | ripple |
-| OTA DC gain, feedback network and CDAC load | at least 60 dB | 68.0 dB | ff | 68.0 to 70.2 | extracted core | ota_ac, output over input |
-| OTA unity-gain frequency | at least 40 MHz | 108 MHz | fs | 108 to 156 | extracted core | ota_ac, worse phase |
-| OTA phase margin | at least 60 deg | 68.2 deg | sf | 68.2 to 69.7 | extracted core | ota_ac, worse phase (reset) |
-| Common-mode loop phase margin | at least 60 deg (own row) | 80.5 deg | ss | 80.5 to 85.0 | extracted core | ota_ac, worst of evaluation, reset and refresh |
-| Output step for one step of k | 91.875 to 95.625 mV (own row) | 93.95 mV | ss | 93.88 to 93.95 | extracted core | ota_ac |
-| OTA DC gain of the core alone | at least 60 dB | 68.0 dB | ff | 68.0 to 70.2 | extracted core | core_ac, `signoff/quacol_core.toml` |
-| Settling to 0.5 % of a full-scale step | at most 60 ns | 30.9 ns | ss | 26.1 to 30.9 | extracted core | settling, with the CDAC |
-| Output common mode within 10 mV of VREF after power-up | at most 5000 ns | 175 ns | sf | 25 to 175 | extracted core | startup |
-| First valid code after power-up more than 1 LSB off | 0 (own row) | 0 | all | 0 | extracted core | startup |
-| 15/16 transition of the converter | within 5 mV (own row) | 0.5 mV | all | -0.5 to 0.5 mV | schematic | converter, 1 mV steps |
-| CDAC bit-weight error | at most 0.06 LSB (own row) | 0.003 LSB | fs | 0.002 to 0.003 | schematic | cdac |
-| Integrated output noise, estimate from .noise | at most 0.05 LSB (stretch) | 0.0095 LSB | ff | 0.0073 to 0.0095 | extracted core | noise |
-| Offset sigma, untrimmed, 40 seeds | at most 0.2 LSB | 0.081 LSB | ff | 0.072 at ss | extracted core | offset, comparator clocked on the top plates (its share 0.061 at ff, 0.050 at ss) |
+| Largest \|code + 0.5 - p(k)\| over the 17 values | at most 1 LSB | 0.625 LSB | all | 0.625 | core, feedback, CDAC, comparator; cells schematic | column |
+| Smallest code step between adjacent values | at least 1 | 1 | all | 1 | core, feedback, CDAC, comparator; cells schematic | column |
+| Weights read back wrong | 0 | 0 | all | 0 | core, feedback, CDAC, comparator; cells schematic | column |
+| Failed expectations of the column testbench | 0 | 0 | all | 0 | core, feedback, CDAC, comparator; cells schematic | column |
+| Column power from VDD and VREF at 5 MS/s | at most 1 mW | 0.376 mW | tt | tt only | core, feedback, CDAC, comparator; cells schematic | column |
+| Model-to-transistor code difference, 17 values | at most 1 LSB | 1 LSB | tt | 0 to 1 | model | model |
+| Sampled output shift, 180 mV 13 MHz ripple on VDD | at most 0.25 LSB (stretch 0.1) | 0.079 LSB | sf | 0.058 to 0.079 | core, feedback, CDAC, comparator; cells schematic | ripple, worst phases of the sweep |
+| Sampled output shift, 30 mV 13 MHz bounce on VSS | at most 0.25 LSB (own row) | 0.010 LSB | tt | 0.003 to 0.010 | core, feedback, CDAC, comparator; cells schematic | ripple |
+| OTA DC gain, feedback network and CDAC load | at least 60 dB | 68.0 dB | ff | 68.0 to 70.3 | core, feedback, CDAC | ota_ac, output over input |
+| OTA unity-gain frequency | at least 40 MHz | 92.8 MHz | fs | 92.8 to 131 | core, feedback, CDAC | ota_ac, worse phase |
+| OTA phase margin | at least 60 deg | 70.2 deg | ss | 70.2 to 71.6 | core, feedback, CDAC | ota_ac, worse phase |
+| Common-mode loop phase margin | at least 60 deg (own row) | 80.3 deg | ss | 80.3 to 84.8 | core, feedback, CDAC | ota_ac, worst of evaluation, reset and refresh |
+| Output step for one step of k | 91.875 to 95.625 mV (own row) | 92.56 mV | ff | 92.56 to 92.99 | core, feedback, CDAC | ota_ac |
+| OTA DC gain of the core alone | at least 60 dB | 68.0 dB | ff | 68.0 to 70.3 | core, feedback, CDAC | core_ac, `signoff/quacol_core.toml` |
+| Settling to 0.5 % of a full-scale step | at most 60 ns | 36.2 ns | ss | 31.0 to 36.2 | core, feedback, CDAC, comparator; cells schematic | settling, with the CDAC |
+| Output common mode within 10 mV of VREF after power-up | at most 5000 ns | 175 ns | sf | 25 to 175 | core, feedback, CDAC, comparator; cells schematic | startup |
+| First valid code after power-up more than 1 LSB off | 0 (own row) | 0 | all | 0 | core, feedback, CDAC, comparator; cells schematic | startup |
+| 15/16 transition of the converter | within 5 mV (own row) | 0.5 mV | all | -0.5 mV | CDAC, comparator | converter, 1 mV steps |
+| CDAC bit-weight error | at most 0.06 LSB (own row) | 0.0063 LSB | sf | 0.0049 to 0.0063 | CDAC, comparator | cdac, also `signoff/quacol_cdac.toml` |
+| Comparator's systematic trip point | within 2.1 mV | 0.125 mV | ff | -0.125 to 0 | comparator | comp_offset, `signoff/quacol_comp.toml` |
+| Net Cf of each side against 17 drawn units | -1.1 to +1.7 % | +1.45 % | ff | +1.04 to +1.45 | feedback | feedback_cf, `signoff/quacol_feedback.toml` |
+| Integrated output noise, estimate from .noise | at most 0.05 LSB (stretch) | 0.0090 LSB | ff | 0.0069 to 0.0090 | core, feedback, CDAC | noise |
+| Offset sigma, untrimmed, 40 seeds | at most 0.2 LSB | 0.082 LSB | ff | 0.071 at ss | core, feedback, CDAC, comparator; cells schematic | offset, comparator clocked on the top plates (its share 0.055 at ff, 0.040 at ss) |
 | Failures of the SAR control around the model | 0 | 0 | | | RTL and model in Icarus | logic |
 | Outputs unknown after reset in Icarus | 0 | 0 | | | RTL in Icarus | logic |
 | Routing, DRC and antenna violations of the SAR control | 0 | 0 | | | stock flow | flow |
 | Setup and hold slack, slow and fast corners, 5 % derate | at least 0 | 0.92 ns setup (slow), 0.18 ns hold (fast) | | | stock flow | flow |
 
-The drawn core passes DRC, LVS and extraction in `signoff/quacol_core.toml`.
-The OTA's DC gain is its differential output over its differential input.
-Read as the loop gain over the feedback factor at the break between the core
-and its feedback network, it gives 59.8 to 62.2 dB, because capacitance
-between the inputs and outputs inside the drawn core closes a local loop
-that the break leaves shut (Design failures, 6.10).
+The core, the comparator, the CDAC and the feedback network each pass DRC,
+LVS and extraction in their own configurations. The OTA's DC gain is its
+differential output over its differential input. Read as the loop gain over
+the feedback factor at the break between the core and its feedback network,
+it is lower, because capacitance between the inputs and outputs inside the
+drawn core closes a local loop that the break leaves shut (Design failures,
+6.10). Magic adds 1.04 fF between the plates of every drawn 3 x 3 unit, so
+the cells' schematic carries the same 1.04 fF until the cells are drawn,
+and the charge gain compares like with like (Design failures, 9.2).
 
 The column testbench gives the codes below. k = 0, 8 and 16 sit on code
-edges by the plan (p(0) = 1.0, p(8) = 16.0, p(16) = 31.0, with the
-amplifier's output 1.3 mV beyond the outer two): k = 8 reads 15 at tt, ff
-and sf and 16 at ss and fs, and k = 0 and 16 read 1 and 30 at every corner
-but sf, where they read 0 and 31. With the comparator of the first review,
-k = 0 and 16 read 0 and 31 at every corner. The model, whose comparator
-has no code-dependent offset, reads 0, 16 and 31, and differs from the
-model testbench's transistor frames by one code at every corner.
+edges by the plan (p(0) = 1.0, p(8) = 16.0, p(16) = 31.0): k = 0 and 16
+read 1 and 30 at every corner, and k = 8 reads 15 or 16. The drawn feedback
+network lowers the charge gain by 1.2 %, so k = 1 reads 3 at every corner
+(2 in the run at affc4bd). The model differs from the model testbench's
+transistor frames by one code at most.
 
 | k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | p(k) | 1.0 | 2.9 | 4.8 | 6.6 | 8.5 | 10.4 | 12.3 | 14.1 | 16.0 | 17.9 | 19.8 | 21.6 | 23.5 | 25.4 | 27.3 | 29.1 | 31.0 |
-| code | 0 or 1 | 2 | 4 | 6 | 8 | 10 | 12 | 14 | 15 or 16 | 17 | 19 | 21 | 23 | 25 | 27 | 29 | 30 or 31 |
+| code | 1 | 3 | 4 | 6 | 8 | 10 | 12 | 14 | 15 or 16 | 17 | 19 | 21 | 23 | 25 | 27 | 28 or 29 | 30 |
 
 Four planted faults are caught in the same run, and each passes without its
-patch: one feedback unit of BLP wired to OUTP (charge_gain, 99.7 to
-99.8 mV), one unit missing from the CDAC's MSB (cdac_weights, 0.518 to
-0.519 LSB), two input-pair fingers with swapped gates in the layout script
-(LVS), and SMPT held into cycle 3 of the SAR control (logic_bench, 4555
-failures). `signoff/pending` is empty.
+patch: one bit-4 unit of the CDAC left off its track's via list in the
+layout script (cdac_weights, 0.281 to 0.288 LSB), one BLP feedback unit's
+bottom plate drawn on OUTP (charge_gain, 98.26 to 98.75 mV), two input-pair
+fingers of the core with swapped gates (LVS), and SMPT held into cycle 3 of
+the SAR control (logic_bench, 4555 failures). `signoff/pending` is empty.
 
-The CI run took 187.7 CPU minutes and 26.6 minutes on 8 cores. That is
-within 30 minutes but over the target of 160 CPU minutes, which is not met
-yet; the time of each testbench and the cuts tried are in section 6 of
+The CI run took 112.2 CPU minutes and 16.9 minutes on 8 cores. Judged as
+the plan judges it, each testbench's run alone times its count and scaled to
+the reference machine, the whole run is 144.5 CPU minutes against the 160
+of the plan; the time of each testbench is in section 6 of
 `doc/design_review.rst`.
 
 ## 3. Set-up
