@@ -97,11 +97,12 @@ def assemble(deck, header, netlist, drawn=(), root=ROOT):
         if not path.is_file():
             raise MeasureError(f"{path}: no such file")
     cells = netlist.read_text()
-    missing = sorted({name.lower() for name in drawn} - subckt_names(cells))
+    defined = subckt_names(cells)
+    missing = sorted({name.lower() for name in drawn} - defined)
     if missing:
         raise MeasureError(f"{netlist} defines no {', '.join(missing)}, a drawn block")
     title, *_ = deck.read_text().splitlines() or [""]
-    body = inline(deck, subckt_names(cells), root)[1:]
+    body = inline(deck, defined, root)[1:]
     used = sorted({name.lower() for line in body if not line.lstrip().startswith("*")
                    for name in KIT_CELL.findall(line)})
     parts = [title, f".include {header}", f".include {netlist}"]

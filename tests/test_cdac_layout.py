@@ -7,7 +7,7 @@
 
 import pytest
 
-from tests.layout_tables import script_table, tcl_list
+from layout_tables import script_table, tcl_list
 
 SCRIPT = "layout/quacol_cdac.tcl"
 UNITS = {"4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "F": 1}

@@ -7,7 +7,7 @@
 
 import pytest
 
-from tests.layout_tables import script_table
+from layout_tables import script_table
 
 SCRIPT = "layout/quacol_comp.tcl"
 MIRRORED = {
