@@ -1056,8 +1056,11 @@ evaluation's settling window (60 ns from EVAL, the settling row's limit),
 over at least a frame to the end of the run, and the dip is printed apart
 (cm_kick_mv, 3.4 to 11.6 mV). The figure reads 25 to 175 ns.
 
-The column testbench reads k = 1 as code 3 at every corner (error
-0.625 LSB, 0.375 at affc4bd), because the charge gain fell 1.2 % with the
-drawn feedback network. k = 0 reads 1 and k = 16 reads 30 at every corner,
-and k = 8 reads 15 or 16. The model testbench's transistor column and the
-model differ by one code at most at every corner.
+k = 1 reads 2 or 3, and k = 15 reads 28 or 29. With the charge gain g of
+92.56 to 92.99 mV a step of k (CI run at e9c92d7), k = 1 lies at
+16 - 7 g / 50 mV = 2.98 to 3.04 LSB and k = 15 at 16 + 7 g / 50 mV = 28.96
+to 29.02 LSB, each within 0.05 LSB of its code edge, 3 or 29. The offset
+sigma above, 0.071 to 0.082 LSB, is larger, so a die can read either code
+at any corner. k = 0 reads 1 and k = 16 reads 30 at every corner, and k = 8
+reads 15 or 16. The model testbench's transistor column and the model
+differ by one code at most at every corner.

@@ -82,15 +82,15 @@ and the charge gain compares like with like (Design failures, 9.2).
 
 The column testbench gives the codes below. k = 0, 8 and 16 sit on code
 edges by the plan (p(0) = 1.0, p(8) = 16.0, p(16) = 31.0): k = 0 and 16
-read 1 and 30 at every corner, and k = 8 reads 15 or 16. The drawn feedback
-network lowers the charge gain by 1.2 %, so k = 1 reads 3 at every corner
-(2 in the run at affc4bd). The model differs from the model testbench's
-transistor frames by one code at most.
+read 1 and 30 at every corner, and k = 8 reads 15 or 16. k = 1 and k = 15
+sit within a comparator offset of a code edge, so they read 2 or 3 and 28
+or 29. The model differs from the model testbench's transistor frames by
+one code at most.
 
 | k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | p(k) | 1.0 | 2.9 | 4.8 | 6.6 | 8.5 | 10.4 | 12.3 | 14.1 | 16.0 | 17.9 | 19.8 | 21.6 | 23.5 | 25.4 | 27.3 | 29.1 | 31.0 |
-| code | 1 | 3 | 4 | 6 | 8 | 10 | 12 | 14 | 15 or 16 | 17 | 19 | 21 | 23 | 25 | 27 | 28 or 29 | 30 |
+| code | 1 | 2 or 3 | 4 | 6 | 8 | 10 | 12 | 14 | 15 or 16 | 17 | 19 | 21 | 23 | 25 | 27 | 28 or 29 | 30 |
 
 Four planted faults are caught in the same run, and each passes without its
 patch: one bit-4 unit of the CDAC left off its track's via list in the
