@@ -1059,8 +1059,8 @@ over at least a frame to the end of the run, and the dip is printed apart
 k = 1 reads 2 or 3, and k = 15 reads 28 or 29. With the charge gain g of
 92.56 to 92.99 mV a step of k (CI run at e9c92d7), k = 1 lies at
 16 - 7 g / 50 mV = 2.98 to 3.04 LSB and k = 15 at 16 + 7 g / 50 mV = 28.96
-to 29.02 LSB, each within 0.05 LSB of its code edge, 3 or 29. The offset
-sigma above, 0.071 to 0.082 LSB, is larger, so a die can read either code
-at any corner. k = 0 reads 1 and k = 16 reads 30 at every corner, and k = 8
+to 29.02 LSB, each within 0.05 LSB of its code edge, 3 or 29. The 40-seed
+offset sigma of the same run, 0.071 to 0.082 LSB, is larger, so a die can
+read either code at any corner. k = 0 reads 1 and k = 16 reads 30 at every corner, and k = 8
 reads 15 or 16. The model testbench's transistor column and the model
 differ by one code at most at every corner.
